@@ -1,0 +1,76 @@
+# turnstile-sca build and benches
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := sca_buffer sca_readout sca_bias sca_skew sca_cellctl
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists
+all: netlists cosim stimuli
+
+netlists: $(NETLISTS)
+
+# xschem needs $(HOME)/.xschem; several netlisters started in one second can fail,
+# so the undo buffer is kept in memory
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# the logic as a d_cosim library: the shipped wake-up count, and the least one for the wake bench
+COSIM_SOURCES := rtl/sca_ctrl.sv rtl/cosim/sca_ctrl_cosim.v
+.PHONY: cosim
+cosim: build/cosim/sca_ctrl_cosim.so build/cosim/sca_ctrl_cosim_least.so
+
+build/cosim/sca_ctrl_cosim.so: N_READY := $(shell sed -n 's/.*parameter int N_READY = \([0-9]*\).*/\1/p' rtl/sca_ctrl.sv)
+build/cosim/sca_ctrl_cosim_least.so: N_READY := 4
+build/cosim/%.so: $(COSIM_SOURCES)
+	@rm -rf build/cosim/$*.work && mkdir -p build/cosim/$*.work
+	cd build/cosim/$*.work && cp ../../../rtl/cosim/sca_ctrl_cosim.v $*.v && \
+	  ngspice vlnggen -- -DN_READY=$(N_READY) --top-module sca_ctrl_cosim \
+	  $*.v ../../../rtl/sca_ctrl.sv > vlnggen.log 2>&1
+	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,out_status,11,0)' \
+	  'VL_DATA(,out_select,31,0)' | diff - build/cosim/$*.work/$*_obj_dir/outputs.h
+	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(16,in_vec,8,0)' \
+	  | diff - build/cosim/$*.work/$*_obj_dir/inputs.h
+	cp build/cosim/$*.work/$*.so $@
+
+# logic unit testbench (Icarus)
+.PHONY: ctrl-unit
+ctrl-unit: build/tb/sca_ctrl_tb.vvp
+	vvp -n $< | grep -E '^(FAIL|checks|failures|reads)'
+
+build/tb/sca_ctrl_tb.vvp: rtl/sca_ctrl.sv tb/sca_ctrl_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# stimuli of the channel decks
+.PHONY: stimuli
+stimuli: build/stim/channel.json
+build/stim/channel.json: measure/stimulus.py rtl/sca_ctrl.sv
+	python3 -m measure.stimulus build/stim
+
+# the main job: the channel at typical, and its plot
+CHANNEL_RUN := build/signoff/turnstile.sim.channel/spec/channel/tt
+.PHONY: channel
+channel: all
+	signoff sim signoff/turnstile.toml channel --corner tt
+	python3 -m measure.plot_channel $(CHANNEL_RUN) build/channel_tt.png
+	@echo "plot: build/channel_tt.png"
+
+# one bench at typical while designing: make sim BENCH=pedestal
+.PHONY: sim
+sim: all
+	signoff sim signoff/turnstile.toml $(BENCH) --corner tt
+
+.PHONY: test
+test: all
+	python3 -m pytest -q tests
+	$(MAKE) -s ctrl-unit
+
+.PHONY: clean
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+* wake: SLEEP current, then RUN with the least wake-up count and a trigger as often as allowed
+.param vdd=3.3 vddl=1.2
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/sca_array.spice
+.include $ROOT/spice/turnstile.spice
+.include $ROOT/build/stim/wake.inc
+* the logic as RTL with the least wake-up count; 0.3 ns stands for its clock-to-output
+.model sca_ctrl_logic d_cosim(simulation="$ROOT/build/cosim/sca_ctrl_cosim_least.so" delay=0.3n)
+.include $ROOT/benches/channel_bench.inc
+
+.control
+save time clk trig trig_lost rd_valid rd_addr0 rd_addr1 rd_addr2 rd_addr3 rd_idx0 rd_idx1 ready
++ vout vdd vddl i(vdd) i(vddl)
+run
+rusage time
+set filetype=binary
+write wake.raw
+.endc
+.end

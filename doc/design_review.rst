@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by reviewers who had no part in it and
+saw only the requirements and the plan. The first round produced findings F1 to F8, the second
+cases R1 to R6. Each row gives the failing case, its severity, the fix (or why there is none), the
+test or run that covers it, and its status in this tree. "Logic unit bench" is
+``tb/sca_ctrl_tb.sv`` (``make ctrl-unit``, row ``ctrl_unit_failures``); "channel bench" is
+``benches/channel.sp`` with ``measure/channel.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 24 24 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - After the last read slot, or with rd_en low, a released cell's write switches close while
+       its read switches are still on: wbus fights rout and vref fights rinv.
+     - critical
+     - Each read slot ends itself (reset at ½, connect after 1½, rd_valid at 3½, the ADC samples
+       at 4, release at 4½). The cell control refuses a write while rsel is on, and the write
+       pointer skips a cell until half a cycle after its rsel falls.
+     - Logic unit bench: wsel & rsel = 0 and rsel = 0 when not busy at every edge. Channel bench:
+       later triggers rewrite and read the released cells.
+     - Unit bench passes. Channel bench: see the README's results.
+   * - F2
+     - Write charge returned through a shared vref reaches the readout's (+) input, 3–5 mV
+       depending on the data being written.
+     - high
+     - vrefr is a pin of its own for the readout; the ADC samples at clk↑, 20 ns after the last
+       write connection.
+     - Channel bench: 1.0 V steps are written while a trigger is being read, inside match_mv.
+     - In the channel bench.
+   * - F3
+     - Comparing reads with vin at the bottom switch's opening shows 30–150 mV on pulse slopes,
+       while a latency slip of one cycle passes.
+     - high
+     - Expected instants come from the trigger and L; rd_addr is checked against the cell written;
+       t_ap is fitted on two ramps and printed.
+     - Channel bench (addr_errors, row channel_cells); measurement tests with a known delayed
+       pulse and a one-cycle slip.
+     - Tests pass.
+   * - F4
+     - At ss the buffer and the write switch leave 1.6 mV at 20 ns against 0.5 mV.
+     - high
+     - Buffer sized at ss; write switch R_top + R_bot ≤ 300 Ω, flat within 30 Ω.
+     - settle_mv at every corner; the write switch's resistance over 0.6–1.6 V (cell_rw:
+       rtop_ohm, rflat_ohm) at every corner.
+     - cell_rw: 25.0 Ω flatness at ss, 259 Ω worst total at fs. Corners of the channel: open.
+   * - F5
+     - A trigger 150 ns after run at ss is accepted while the bias is still starting.
+     - high
+     - ready after N_READY cycles; a trigger whose samples were written before ready is refused
+       with trig_lost; rst_n is held low until both supplies are in range.
+     - Logic unit bench (trigger before ready); wake row.
+     - Unit bench passes.
+   * - F6
+     - Benches too short: reads fell in the wake tail; droop subtracted two different cells.
+     - medium
+     - Decks read after ready; droop reads the same cells twice, each its own reference.
+     - The pedestal, droop and wake benches.
+     - Built. The pedestal deck is 4.6 µs and droop 4.2 µs, over the plan's 4 and 3.5 µs.
+   * - F7
+     - CI time did not fit.
+     - medium
+     - One channel deck per corner carries function, INL, settling and RUN power.
+     - ``.ci/run`` prints its wall time; the README records a channel run's CPU time.
+     - Recorded in the README.
+   * - F8
+     - The buffer's noise line was too low (75 µV, not 65 µV).
+     - low
+     - The buffer's line from √((4/3)(1 + g_m3/g_m1)·kT/C_c), C_c ≈ 2 pF.
+     - The noise bench prints each term at every corner.
+     - In the noise bench.
+   * - R1
+     - With L = 11 and three cells held, a trigger right after the readout accepts s(T−12) whose
+       cell is already on wsel for s(T+1): index 0 returns a sample 13 cycles late.
+     - high
+     - A sample's valid bit is cleared when its cell is put on wsel, not when it is rewritten.
+     - Logic unit bench: the directed case (L = 11 after a hold) and 400 cycles of random
+       triggers against a reference of which cell holds which sample.
+     - Fixed; unit bench passes.
+   * - R2
+     - run falls while a trigger is held; on wake-up the stale slot resumes at once and delivers
+       drooped samples marked valid.
+     - high
+     - run low clears busy, the holds, the history valid bits, ready and its counter, and the
+       read slot, at the edge that raises pd.
+     - Logic unit bench: run falls during a hold and during a read.
+     - Fixed; unit bench passes.
+   * - R3
+     - rsel rising at 4½ together with ro_rst joins the next cell while phr is still high.
+     - high
+     - rsel rises at clk↑ 1 of the slot, while ro_rst is on and phr is off.
+     - Logic unit bench: rsel never rises at a falling edge, and never with ro_rst off.
+     - Fixed; unit bench passes.
+   * - R4
+     - A latency slip of one cycle is absorbed into a fitted t_ap of 25 ns.
+     - high
+     - The fitted t_ap is held to its physical range of ±5 ns when the reads are compared.
+     - Measurement test: a one-cycle slip fails match_mv.
+     - Fixed; test passes.
+   * - R5
+     - Between triggers the readout runs open loop and reaches a rail; the next read starts from
+       there with 25 ns of reset.
+     - medium
+     - ro_rst is on whenever no cell is being read, SLEEP and waits for rd_en included.
+     - Logic unit bench: the readout is never out of reset with no cell selected. A read starting
+       with vout at each rail is not built yet (pending).
+     - Fixed in the logic; the rail-start read is pending.
+   * - R6
+     - With N_READY = 80 the first usable samples are written after 2 µs, and the wake bench
+       measures another setting.
+     - medium
+     - N_READY = 74: the first samples the logic accepts are written within 1.95 µs of run↑.
+     - Wake bench: t_ship_us ≤ 2 µs and every read of such samples within 1 mV of the settled
+       pedestal (rows wake_shipped, wake_shipped_pedestal).
+     - Fixed; see the wake rows.

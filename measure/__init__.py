@@ -1,0 +1,1 @@
+"""Stimulus and measurement code of the turnstile-sca benches."""

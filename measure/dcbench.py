@@ -1,0 +1,113 @@
+"""Figures of the DC benches: pedestal (sigma_mv), droop (droop_mv), wake (t_us, sleep_ua).
+
+Each read is taken where rd_valid falls, as the ADC does, and matched to its trigger and sample.
+"""
+import json
+import os
+import sys
+
+import numpy as np
+
+from measure.channel import PERIOD, clock_edges, load, reads, triggers
+from measure.waves import MeasureError, mean_between
+
+WAKE_BAND = 1e-3           # a settled pedestal is within 1 mV
+SETTLED_READS = 6          # the last reads define the settled pedestal
+SETTLED_SPAN = 1e-6
+
+
+def read_table(w, plan):
+    """One row per read: sample index, sample time, read time, cell, value."""
+    t = w["time"]
+    vddl = float(np.median(w["vddl"]))
+    edges = clock_edges(t, w["clk"], vddl)
+    cycles, lost = triggers(w, edges, vddl)
+    planned = [p["cycle"] for p in plan["triggers"]]
+    if list(cycles) != planned:
+        raise MeasureError(f"triggers seen at cycles {list(cycles)}, planned {planned}")
+    if lost.any():
+        raise MeasureError(f"trigger refused at cycle {cycles[lost][0]}")
+    when, value, cell, index = reads(w, vddl)
+    if len(when) != 3 * len(cycles):
+        raise MeasureError(f"{len(when)} reads for {len(cycles)} triggers")
+    if np.any(index != np.tile([0, 1, 2], len(cycles))):
+        raise MeasureError("rd_idx does not run 0, 1, 2 for each trigger")
+    samples = np.array([c - plan["latency"] - 1 + k for c in cycles for k in range(3)])
+    return {"sample": samples, "sampled": edges[samples], "read": when, "cell": cell, "value": value,
+            "edges": edges}
+
+
+def pedestal(w, plan):
+    rows = read_table(w, plan)
+    offset = rows["value"] - plan["level"]
+    cells = sorted(set(rows["cell"].tolist()))
+    if cells != list(range(16)):
+        raise MeasureError(f"reads cover cells {cells}, not all sixteen")
+    per_cell = np.array([offset[rows["cell"] == c].mean() for c in range(16)])
+    return {"sigma_mv": float(np.std(per_cell, ddof=1) * 1e3), "mean_mv": float(per_cell.mean() * 1e3),
+            "spread_mv": float(np.ptp(per_cell) * 1e3)}
+
+
+def droop(w, plan):
+    rows = read_table(w, plan)
+    if len(rows["value"]) != 6:
+        raise MeasureError("droop needs exactly two triggers")
+    if list(rows["cell"][:3]) != list(rows["cell"][3:]):
+        raise MeasureError(f"the second trigger read cells {list(rows['cell'][3:])}, not {list(rows['cell'][:3])}")
+    hold_short = rows["read"][:3] - rows["sampled"][:3]
+    hold_long = rows["read"][3:] - rows["sampled"][3:]
+    extra = hold_long - hold_short
+    if np.any(np.abs(extra - plan["extra_hold_cycles"] * PERIOD) > 0.1 * PERIOD):
+        raise MeasureError("the second hold is not the planned length")
+    change = (rows["value"][3:] - rows["value"][:3]) * (1e-6 / extra)
+    worst = int(np.argmax(np.abs(change)))
+    return {"droop_mv": float(abs(change[worst]) * 1e3), "droop_signed_mv": float(change[worst] * 1e3)}
+
+
+def wake(w, plan):
+    t = w["time"]
+    start, stop = (x * 1e-9 for x in plan["sleep_ns"])
+    sleep = -(mean_between(t, w["i(vdd)"], start, stop) + mean_between(t, w["i(vddl)"], start, stop))
+
+    rows = read_table(w, plan)
+    run_at = plan["run_ns"] * 1e-9
+    if len(rows["value"]) < 3 * SETTLED_READS:
+        raise MeasureError("too few reads to see the channel settle")
+    offset = rows["value"] - plan["level"]
+    settled = offset[-SETTLED_READS:].mean()
+    outside = np.nonzero(np.abs(offset - settled) > WAKE_BAND)[0]
+    first_good = 0 if not len(outside) else outside[-1] + 1
+    # settled means it then stays in the band for at least a microsecond of samples
+    if rows["sampled"][-1] - rows["sampled"][min(first_good, len(offset) - 1)] < SETTLED_SPAN:
+        raise MeasureError("the pedestal had not settled within 1 mV a microsecond before the last read")
+    t_wake = rows["sampled"][first_good] - run_at
+
+    # the shipped logic: run is taken at the first edge after run rises, ready comes N_READY - 1
+    # edges later, and the first sample it can accept is two edges after that
+    edges = rows["edges"]
+    taken = int(np.searchsorted(edges, run_at))
+    first_shipped = taken + plan["n_ready_shipped"] + 1
+    t_ship = edges[first_shipped + 2] - run_at
+    late = rows["sample"] >= first_shipped
+    if not late.any():
+        raise MeasureError("no read of a sample that the shipped logic would accept")
+    ship = float(np.max(np.abs(offset[late] - settled)))
+    return {"t_us": float(t_wake * 1e6), "sleep_ua": float(sleep * 1e6), "t_ship_us": float(t_ship * 1e6),
+            "ship_mv": ship * 1e3, "settled_mv": float(settled * 1e3)}
+
+
+MEASURES = {"pedestal": pedestal, "droop": droop, "wake": wake}
+
+
+def main(argv):
+    bench = argv[1]
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    plan = json.loads(open(os.path.join("build", "stim", f"{bench}.json")).read())
+    figures = MEASURES[bench](load(os.path.join(run_dir, f"{bench}.raw")), plan)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,64 @@
+* sca_array: sixteen 1 pF storage cells with their write and read switches
+
+* one storage cell: t top plate, b bottom plate
+* Junction areas are left to the kit: its sg13_hv_nmos and sg13_hv_pmos subcircuits
+* compute as, ad, ps and pd from w and ng when as = 0. For even ng the drain is the
+* inner strips, so every drain below faces the net that wants the least capacitance.
+.subckt sca_cell t b wbus vref rout rinv vdd vss wb wt wtb rd rdb
+
+* 25.77 um square: 1.5 fF/um2 plus 40 aF/um of edge is 1.00 pF
+Xcs t b cap_cmim w=25.77u l=25.77u
+
+* write bottom, B to vref
+* 14u: R_bot 219 ohm at fs, so R_top + R_bot stays under 300 ohm with the least charge
+XMwb b wb vref vss sg13_hv_nmos w=14u l=0.45u ng=2
+
+* write top, T to wbus, well at vdd
+* The pMOS is off below 1.3 V at ss and fs, so the nMOS alone must hold R_top within
+* 25 ohm from 0.6 to 1.3 V; the pMOS then holds it down up to 1.6 V.
+* R_top 13-41 ohm, flat within 25 ohm over 0.6-1.6 V at every corner
+XMwtn wbus wt t vss sg13_hv_nmos w=100u l=0.45u ng=10
+XMwtp wbus wtb t vdd sg13_hv_pmos w=200u l=0.4u ng=10
+
+* read top, T to rout
+* read settling is static: 0.5-0.6 kohm at fs is enough
+XMrtn rout rd t vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMrtp rout rdb t vdd sg13_hv_pmos w=12u l=0.4u ng=2
+
+* read bottom, B to rinv
+* small: light on rinv, and B keeps only two small drains
+XMrb b rd rinv vss sg13_hv_nmos w=6u l=0.45u ng=2
+
+* estimated bottom plate and wiring to substrate
+Cb b vss 10f
+.ends sca_cell
+
+* sixteen explicit cells
+.subckt sca_array wbus vref rout rinv vdd vss wb0 wt0 wtb0 rd0 rdb0 wb1 wt1 wtb1 rd1 rdb1 wb2
++ wt2 wtb2 rd2 rdb2 wb3 wt3 wtb3 rd3 rdb3 wb4 wt4 wtb4 rd4 rdb4 wb5 wt5 wtb5 rd5 rdb5 wb6 wt6
++ wtb6 rd6 rdb6 wb7 wt7 wtb7 rd7 rdb7 wb8 wt8 wtb8 rd8 rdb8 wb9 wt9 wtb9 rd9 rdb9 wb10 wt10
++ wtb10 rd10 rdb10 wb11 wt11 wtb11 rd11 rdb11 wb12 wt12 wtb12 rd12 rdb12 wb13 wt13 wtb13 rd13
++ rdb13 wb14 wt14 wtb14 rd14 rdb14 wb15 wt15 wtb15 rd15 rdb15
+
+Xc0 t0 b0 wbus vref rout rinv vdd vss wb0 wt0 wtb0 rd0 rdb0 sca_cell
+Xc1 t1 b1 wbus vref rout rinv vdd vss wb1 wt1 wtb1 rd1 rdb1 sca_cell
+Xc2 t2 b2 wbus vref rout rinv vdd vss wb2 wt2 wtb2 rd2 rdb2 sca_cell
+Xc3 t3 b3 wbus vref rout rinv vdd vss wb3 wt3 wtb3 rd3 rdb3 sca_cell
+Xc4 t4 b4 wbus vref rout rinv vdd vss wb4 wt4 wtb4 rd4 rdb4 sca_cell
+Xc5 t5 b5 wbus vref rout rinv vdd vss wb5 wt5 wtb5 rd5 rdb5 sca_cell
+Xc6 t6 b6 wbus vref rout rinv vdd vss wb6 wt6 wtb6 rd6 rdb6 sca_cell
+Xc7 t7 b7 wbus vref rout rinv vdd vss wb7 wt7 wtb7 rd7 rdb7 sca_cell
+Xc8 t8 b8 wbus vref rout rinv vdd vss wb8 wt8 wtb8 rd8 rdb8 sca_cell
+Xc9 t9 b9 wbus vref rout rinv vdd vss wb9 wt9 wtb9 rd9 rdb9 sca_cell
+Xc10 t10 b10 wbus vref rout rinv vdd vss wb10 wt10 wtb10 rd10 rdb10 sca_cell
+Xc11 t11 b11 wbus vref rout rinv vdd vss wb11 wt11 wtb11 rd11 rdb11 sca_cell
+Xc12 t12 b12 wbus vref rout rinv vdd vss wb12 wt12 wtb12 rd12 rdb12 sca_cell
+Xc13 t13 b13 wbus vref rout rinv vdd vss wb13 wt13 wtb13 rd13 rdb13 sca_cell
+Xc14 t14 b14 wbus vref rout rinv vdd vss wb14 wt14 wtb14 rd14 rdb14 sca_cell
+Xc15 t15 b15 wbus vref rout rinv vdd vss wb15 wt15 wtb15 rd15 rdb15 sca_cell
+
+* estimated wire loads: wbus 0.3 pF along the row, rout and rinv 0.1 pF each
+Cwbus wbus vss 0.3p
+Crout rout vss 0.1p
+Crinv rinv vss 0.1p
+.ends sca_array

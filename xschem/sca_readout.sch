@@ -1,0 +1,95 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {sca_readout: pMOS-input Miller OTA, (+) vrefr, (-) rinv, reset switch rfb-rinv (rfb tied to rout above)} -200 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MB l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=p1 lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=p2 lab=ib}
+C {lab_pin.sym} 20 -270 0 0 {name=p3 lab=ib}
+C {lab_pin.sym} 20 -300 0 0 {name=p4 lab=vdd}
+T {bias diode: sca_bias sinks 10 uA here; no current, no block current (SLEEP)} 40 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M5 l=0.5u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 0 {name=p5 lab=vdd}
+C {lab_pin.sym} 380 -300 0 0 {name=p6 lab=ib}
+C {lab_pin.sym} 420 -270 0 0 {name=p7 lab=tail}
+C {lab_pin.sym} 420 -300 0 0 {name=p8 lab=vdd}
+T {tail 20x MB (0.2 mA tt): slew 0.06 V/ns at ss into Cc} 440 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=p9 lab=tail}
+C {lab_pin.sym} 180 0 0 0 {name=p10 lab=rinv}
+C {lab_pin.sym} 220 30 0 0 {name=p11 lab=mirror}
+C {lab_pin.sym} 220 0 0 0 {name=p12 lab=tail}
+T {(-) input; its Cgs adds to the 0.3 pF on rinv, so kept small for beta} 240 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M2 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=p13 lab=tail}
+C {lab_pin.sym} 580 0 0 0 {name=p14 lab=vrefr}
+C {lab_pin.sym} 620 30 0 0 {name=p15 lab=stage1}
+C {lab_pin.sym} 620 0 0 0 {name=p16 lab=tail}
+T {(+) input on vrefr; well on tail like the buffer} 640 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M3 l=1.5u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 270 0 0 {name=p17 lab=mirror}
+C {lab_pin.sym} 180 300 0 0 {name=p18 lab=mirror}
+C {lab_pin.sym} 220 330 0 0 {name=p19 lab=vss}
+C {lab_pin.sym} 220 300 0 0 {name=p20 lab=vss}
+T {mirror diode; L 1.5u for first-stage gain (input fixed at 1.1 V)} 240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=M4 l=1.5u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 0 {name=p21 lab=stage1}
+C {lab_pin.sym} 580 300 0 0 {name=p22 lab=mirror}
+C {lab_pin.sym} 620 330 0 0 {name=p23 lab=vss}
+C {lab_pin.sym} 620 300 0 0 {name=p24 lab=vss}
+T {mirror output} 640 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M6 l=1u w=75u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 0 {name=p25 lab=rout}
+C {lab_pin.sym} 980 300 0 0 {name=p26 lab=stage1}
+C {lab_pin.sym} 1020 330 0 0 {name=p27 lab=vss}
+C {lab_pin.sym} 1020 300 0 0 {name=p28 lab=vss}
+T {second stage; W set for stage1 = mirror at tt, ss and ff within 2 mV} 1040 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=M7 l=0.5u w=120u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 0 {name=p29 lab=vdd}
+C {lab_pin.sym} 980 -300 0 0 {name=p30 lab=pgate}
+C {lab_pin.sym} 1020 -270 0 0 {name=p31 lab=rout}
+C {lab_pin.sym} 1020 -300 0 0 {name=p32 lab=vdd}
+T {pull-up 30x MB; gate driven from stage1 through Cb (class-AB)} 1040 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 70 0 0 {name=p33 lab=comp}
+C {lab_pin.sym} 800 130 0 0 {name=p34 lab=stage1}
+T {Miller 2.0 pF: readout noise within 70 uV at beta 0.8} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -130 0 0 {name=p35 lab=rout}
+C {lab_pin.sym} 800 -70 0 0 {name=p36 lab=comp}
+T {about 0.9 kOhm: zero that holds PM in reset (beta 1)} 840 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cb model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=p37 lab=pgate}
+C {lab_pin.sym} 1400 30 0 0 {name=p38 lab=stage1}
+T {1.9 pF coupling to M7 gate} 1440 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=Rb w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -330 0 0 {name=p39 lab=ib}
+C {lab_pin.sym} 1400 -270 0 0 {name=p40 lab=pgate}
+T {about 50 kOhm: pgate rests at the MB bias} 1440 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MR l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=p41 lab=rfb}
+C {lab_pin.sym} 1780 0 0 0 {name=p42 lab=phx}
+C {lab_pin.sym} 1820 30 0 0 {name=p43 lab=rinv}
+C {lab_pin.sym} 1820 0 0 0 {name=p44 lab=vss}
+T {reset switch, nMOS: both ends sit near vrefr (1.1 V) when it opens, Vgs 1.9 V at ss} 1840 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 0 {name=p45 lab=rinv}
+C {lab_pin.sym} 1780 300 0 0 {name=p46 lab=phxb}
+C {lab_pin.sym} 1820 330 0 0 {name=p47 lab=rinv}
+C {lab_pin.sym} 1820 300 0 0 {name=p48 lab=vss}
+T {half-size dummy on rinv, driven by phxb: takes back the reset charge} 1840 250 0 0 0.2 0.2 {}
+C {iopin.sym} -600 -400 0 0 {name=p49 lab=rinv}
+C {opin.sym} -600 -360 0 0 {name=p50 lab=rout}
+C {iopin.sym} -600 -320 0 0 {name=p57 lab=rfb}
+C {ipin.sym} -600 -280 0 0 {name=p51 lab=vrefr}
+C {ipin.sym} -600 -240 0 0 {name=p52 lab=phx}
+C {ipin.sym} -600 -200 0 0 {name=p53 lab=phxb}
+C {iopin.sym} -600 -160 0 0 {name=p54 lab=ib}
+C {iopin.sym} -600 -120 0 0 {name=p55 lab=vdd}
+C {iopin.sym} -600 -80 0 0 {name=p56 lab=vss}
