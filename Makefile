@@ -20,13 +20,15 @@ build/netlist/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-# the logic as a d_cosim library: the shipped wake-up count, and the least one for the wake bench
+# the logic as a d_cosim library: the shipped wake-up count (channel deck), the least one (wake
+# deck) and a shorter one for the pedestal and droop decks (measure/stimulus.py, N_READY_BENCH)
 COSIM_SOURCES := rtl/sca_ctrl.sv rtl/cosim/sca_ctrl_cosim.v
 .PHONY: cosim
-cosim: build/cosim/sca_ctrl_cosim.so build/cosim/sca_ctrl_cosim_least.so
+cosim: build/cosim/sca_ctrl_cosim.so build/cosim/sca_ctrl_cosim_least.so build/cosim/sca_ctrl_cosim_bench.so
 
 build/cosim/sca_ctrl_cosim.so: N_READY := $(shell sed -n 's/.*parameter int N_READY = \([0-9]*\).*/\1/p' rtl/sca_ctrl.sv)
 build/cosim/sca_ctrl_cosim_least.so: N_READY := 4
+build/cosim/sca_ctrl_cosim_bench.so: N_READY := $(shell sed -n 's/^N_READY_BENCH = \([0-9]*\).*/\1/p' measure/stimulus.py)
 build/cosim/%.so: $(COSIM_SOURCES)
 	@rm -rf build/cosim/$*.work && mkdir -p build/cosim/$*.work
 	cd build/cosim/$*.work && cp ../../../rtl/cosim/sca_ctrl_cosim.v $*.v && \

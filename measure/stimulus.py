@@ -207,18 +207,27 @@ def dc_bench(name, triggers, latency, level, run_edge=RUN_EDGE, rd_en_low=None):
     return vin, controls, plan
 
 
+# The pedestal and droop decks run the logic with a wake-up count of N_READY_BENCH, to keep CI's
+# time; the wake bench shows that the channel has settled well before that.
+N_READY_BENCH = 32
+
+
 def pedestal():
-    """Six triggers whose eighteen reads cover all sixteen cells (found by simulating the logic)."""
-    return dc_bench("pedestal", [83, 96, 114, 132, 150, 168], 4, 1.1)
+    """Six triggers whose eighteen reads cover all sixteen cells (found by simulating the logic
+    with the bench's wake-up count)."""
+    vin, controls, plan = dc_bench("pedestal", [40, 53, 71, 89, 107, 125], 4, 1.1)
+    plan["n_ready"] = N_READY_BENCH
+    return vin, controls, plan
 
 
 def droop():
     """The same three cells read twice: after 9 to 15 cycles of hold, and 40 cycles (1.0 us)
     later with rd_en low. The second trigger lands on the same cells because nothing is held
     in between and the pointer cycles every 16 cycles."""
-    second = 114
-    vin, controls, plan = dc_bench("droop", [83, second], 4, 1.1, rd_en_low=(second, second + 40))
+    second = 71
+    vin, controls, plan = dc_bench("droop", [40, second], 4, 1.1, rd_en_low=(second, second + 40))
     plan["extra_hold_cycles"] = 40
+    plan["n_ready"] = N_READY_BENCH
     return vin, controls, plan
 
 

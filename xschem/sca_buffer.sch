@@ -19,7 +19,7 @@ C {lab_pin.sym} 420 -330 0 0 {name=p5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=p6 lab=ib}
 C {lab_pin.sym} 420 -270 0 0 {name=p7 lab=tail}
 C {lab_pin.sym} 420 -300 0 0 {name=p8 lab=vdd}
-T {tail 52x MB (0.52 mA tt, 0.31 mA ss): pair gm for 140 MHz into Cc} 440 -350 0 0 0.2 0.2 {}
+T {tail 52x MB (0.52 mA tt, 0.31 mA ss): pair gm for about 100 MHz into Cc} 440 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.7u w=400u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=p9 lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=p10 lab=wfb}
@@ -32,42 +32,42 @@ C {lab_pin.sym} 580 0 0 0 {name=p14 lab=vin}
 C {lab_pin.sym} 620 30 0 0 {name=p15 lab=stage1}
 C {lab_pin.sym} 620 0 0 0 {name=p16 lab=tail}
 T {(+) input; L 0.7u keeps gds low at 0.6 V in, where Vsd is only 0.5 V} 640 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M3 l=0.7u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M3 l=1.4u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=p17 lab=mirror}
 C {lab_pin.sym} 180 300 0 0 {name=p18 lab=mirror}
 C {lab_pin.sym} 220 330 0 0 {name=p19 lab=vss}
 C {lab_pin.sym} 220 300 0 0 {name=p20 lab=vss}
-T {mirror diode; short L keeps its pole near 1 GHz} 240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=M4 l=0.7u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror diode; L 1.4u doubles rds for A0 (+4 dB), its pole still far above GBW} 240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=M4 l=1.4u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=p21 lab=stage1}
 C {lab_pin.sym} 580 300 0 0 {name=p22 lab=mirror}
 C {lab_pin.sym} 620 330 0 0 {name=p23 lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=p24 lab=vss}
 T {mirror output} 640 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M6 l=0.7u w=92u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M6 l=0.45u w=88u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=p25 lab=wbus}
 C {lab_pin.sym} 980 300 0 0 {name=p26 lab=stage1}
 C {lab_pin.sym} 1020 330 0 0 {name=p27 lab=vss}
 C {lab_pin.sym} 1020 300 0 0 {name=p28 lab=vss}
-T {second stage: density of M4 so stage1 sits at mirror (no systematic offset)} 1040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=M7 l=0.5u w=200u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {second stage, 1 mA: min L for least Cgs on stage1 (PM); W puts stage1 within 10 mV of mirror} 1040 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=M7 l=0.5u w=400u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=p29 lab=vdd}
 C {lab_pin.sym} 980 -300 0 0 {name=p30 lab=pgate}
 C {lab_pin.sym} 1020 -270 0 0 {name=p31 lab=wbus}
 C {lab_pin.sym} 1020 -300 0 0 {name=p32 lab=vdd}
-T {pull-up 50x MB; gate driven from stage1 through Cb: class-AB against cell kicks} 1040 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {pull-up 100x MB (1.0 mA tt): gm2 doubled for the 1.85 pF bus and the cell; class-AB through Cb} 1040 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=p33 lab=comp}
 C {lab_pin.sym} 800 130 0 0 {name=p34 lab=stage1}
-T {Miller 2.0 pF: sets the kT/Cc noise of the write path} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller 4.0 pF: GBW about 95 MHz, PM 64-78 deg with bus and cell; lower kT/Cc noise} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=0.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 0 {name=p35 lab=wbus}
 C {lab_pin.sym} 800 -70 0 0 {name=p36 lab=comp}
-T {about 0.5 kOhm: LHP zero near 2x GBW} 840 -150 0 0 0.2 0.2 {}
+T {about 0.28 kOhm: its noise, about kT Rz gm2/CL, was most of the track noise at 0.5 kOhm} 840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cb model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=p37 lab=pgate}
 C {lab_pin.sym} 1400 30 0 0 {name=p38 lab=stage1}
-T {1.5 pF, several times Cgs of M7, so most of the stage1 swing reaches pgate} 1440 -50 0 0 0.2 0.2 {}
+T {1.5 pF, about 3x Cgg of M7, so most of the stage1 swing reaches pgate} 1440 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=Rb w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -330 0 0 {name=p39 lab=ib}
 C {lab_pin.sym} 1400 -270 0 0 {name=p40 lab=pgate}

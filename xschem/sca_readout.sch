@@ -56,14 +56,14 @@ C {lab_pin.sym} 980 -300 0 0 {name=p30 lab=pgate}
 C {lab_pin.sym} 1020 -270 0 0 {name=p31 lab=rout}
 C {lab_pin.sym} 1020 -300 0 0 {name=p32 lab=vdd}
 T {pull-up 30x MB; gate driven from stage1 through Cb (class-AB)} 1040 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=p33 lab=comp}
 C {lab_pin.sym} 800 130 0 0 {name=p34 lab=stage1}
-T {Miller 2.0 pF: readout noise within 70 uV at beta 0.8} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller 3.0 pF: narrower read bandwidth for noise; a read settles in 36 ns at ss} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 0 {name=p35 lab=rout}
 C {lab_pin.sym} 800 -70 0 0 {name=p36 lab=comp}
-T {about 0.9 kOhm: zero that holds PM in reset (beta 1)} 840 -150 0 0 0.2 0.2 {}
+T {about 0.48 kOhm: its noise, about kT Rz gm2/CL, was 61 uV at 0.9 kOhm; PM in reset still 66 deg at ff} 840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cb model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=p37 lab=pgate}
 C {lab_pin.sym} 1400 30 0 0 {name=p38 lab=stage1}
