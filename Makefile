@@ -72,7 +72,17 @@ sim: all
 test: all
 	python3 -m pytest -q tests
 	$(MAKE) -s ctrl-unit
+	$(MAKE) -s ctrl-reset
 
 .PHONY: clean
 clean:
 	rm -rf build
+
+# reset test (Icarus): every output defined by rst_n alone
+.PHONY: ctrl-reset
+ctrl-reset: build/tb/sca_ctrl_reset_tb.vvp
+	vvp -n $< | grep -E '^(unknown|x_outputs)'
+
+build/tb/sca_ctrl_reset_tb.vvp: rtl/sca_ctrl.sv tb/sca_ctrl_reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^

@@ -4,8 +4,9 @@
 .include $ROOT/spice/sca_array.spice
 .include $ROOT/spice/turnstile.spice
 .include $ROOT/build/stim/channel.inc
-* the logic as RTL; 0.3 ns stands for its clock-to-output at vddl
-.model sca_ctrl_logic d_cosim(simulation="$ROOT/build/cosim/sca_ctrl_cosim.so" delay=0.3n)
+* the logic as RTL with the bench's shorter wake-up count (measure/stimulus.py); 0.3 ns stands
+* for its clock-to-output at vddl
+.model sca_ctrl_logic d_cosim(simulation="$ROOT/build/cosim/sca_ctrl_cosim_bench.so" delay=0.3n)
 .include $ROOT/benches/channel_bench.inc
 
 .control

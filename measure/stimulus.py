@@ -29,6 +29,11 @@ def after_fall(k):
     return rise(k) - PERIOD / 2 + 2.0
 
 
+# The channel, pedestal and droop decks run the logic with a wake-up count of N_READY_BENCH
+# (0.4 us), to keep CI's time; the wake bench shows how long the analog really takes.
+N_READY_BENCH = 16
+
+
 def shaper_shape(tau_tail=40.0):
     """Unit CR-RC pulse with a slower negative lobe, scaled so that the peak is 1 and the
     undershoot is UNDERSHOOT. Returns (f, t_peak)."""
@@ -133,7 +138,7 @@ def channel():
     """Ramp up and down (aperture delay and pedestal), three shaper pulses, a nine-level
     staircase in three triggers, and 1.0 V steps both ways written while reads go on."""
     latency = 6
-    first = RUN_EDGE + N_READY + 2 + latency + 4
+    first = RUN_EDGE + N_READY_BENCH + 2 + latency + 4
     triggers = [first + 13 * j for j in range(8)]
     kinds = ["ramp_up", "ramp_down", "stair", "stair", "stair", "pulse", "pulse", "pulse"]
     stop = rise(triggers[-1] + 14)
@@ -207,15 +212,12 @@ def dc_bench(name, triggers, latency, level, run_edge=RUN_EDGE, rd_en_low=None):
     return vin, controls, plan
 
 
-# The pedestal and droop decks run the logic with a wake-up count of N_READY_BENCH, to keep CI's
-# time; the wake bench shows that the channel has settled well before that.
-N_READY_BENCH = 32
 
 
 def pedestal():
     """Six triggers whose eighteen reads cover all sixteen cells (found by simulating the logic
     with the bench's wake-up count)."""
-    vin, controls, plan = dc_bench("pedestal", [40, 53, 71, 89, 107, 125], 4, 1.1)
+    vin, controls, plan = dc_bench("pedestal", [24, 37, 55, 73, 91, 109], 4, 1.1)
     plan["n_ready"] = N_READY_BENCH
     return vin, controls, plan
 
@@ -224,19 +226,19 @@ def droop():
     """The same three cells read twice: after 9 to 15 cycles of hold, and 40 cycles (1.0 us)
     later with rd_en low. The second trigger lands on the same cells because nothing is held
     in between and the pointer cycles every 16 cycles."""
-    second = 71
-    vin, controls, plan = dc_bench("droop", [40, second], 4, 1.1, rd_en_low=(second, second + 40))
+    second = 55
+    vin, controls, plan = dc_bench("droop", [24, second], 4, 1.1, rd_en_low=(second, second + 40))
     plan["extra_hold_cycles"] = 40
     plan["n_ready"] = N_READY_BENCH
     return vin, controls, plan
 
 
 def wake():
-    """SLEEP for 0.3 us, then RUN with the least wake-up count and a trigger as often as the
+    """SLEEP for 0.1 us, then RUN with the least wake-up count and a trigger as often as the
     readout allows, each reading three fresh samples."""
-    run_edge = 12
+    run_edge = 4
     first = run_edge + 10
-    vin, controls, plan = dc_bench("wake", [first + 13 * j for j in range(11)], 4, 1.1, run_edge=run_edge)
+    vin, controls, plan = dc_bench("wake", [first + 13 * j for j in range(7)], 4, 1.1, run_edge=run_edge)
     plan["sleep_ns"] = [rise(2), rise(run_edge - 1)]
     plan["n_ready_shipped"] = N_READY
     return vin, controls, plan

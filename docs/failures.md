@@ -13,8 +13,38 @@ Each entry is a failure met while designing, its cause and its fix.
   only estimate the loop gain from the closed loop, which reads 5–20° high because the mirror pole
   is in the (−) path alone. Fix: feedback pins (wfb, rfb) closed at the channel level, so the
   benches break the loop with a real probe.
+- **Phase margin 37–50° on the real write bus.** The buffer was sized for 0.5 pF, but sixteen
+  write switches of about 97 fF each and the wiring make 1.85 pF, and a tracking cell adds 1 pF.
+  Fix: output stage doubled to 1 mA, minimum-length second-stage mirror, Cc 4 pF, Rz 0.28 kΩ:
+  63.7° or more at all five corners.
+- **Noise dominated by the nulling resistors.** Rz's thermal noise reaches the output at roughly
+  kT·Rz·gm2/CL (61 µV at 0.9 kΩ in the readout), and a larger buffer Cc alone made the track term
+  worse. Fix: smaller Rz with larger Cc (readout 3 pF and 0.48 kΩ, buffer 4 pF and 0.28 kΩ); the
+  total fell from 193–234 µV to 148–186 µV.
+- **Loop bench without an operating point.** The held plates of the off cells float, gmin and
+  source stepping fail, and the run fell back to a 60 s transient operating point. Fix:
+  `.options rshunt=1e10` in that deck (a 16 Hz corner on 1 pF, far below the loop's band).
 - **Coupled probe copies.** Readout probe copies that shared one vrefr source through its 50 Ω
   coupled their injections and read 38° instead of 88°. Fix: one reference source per copy.
+
+## Noise bench
+- **Per-device noise totals are wrong for the kit's OSDI models** (Rz showed 720 µV of a 152 µV
+  total). Fix: only `onoise_total` and plain resistors' totals are used.
+- **The rppd known answer read 9.3 against 6.7 nV/√Hz** because 10 µA of DC current added flicker
+  noise at 1 kHz. Fix: no DC current, with R taken from the AC transfer impedance.
+
+## sca_bias, sca_skew
+- **t_gap spread 2.6–3.6 ns.** A current-starved stage on ib set it, its threshold follows vdd, and
+  the bias moves 7.5–14 µA over corners. Fix: an rppd RC ramp into a high-threshold inverter,
+  2.74–3.20 ns.
+- **pt's gap differed from pb's by up to 0.4 ns** with one starved inverter setting t_skew, as the
+  next inverter's threshold moves with process and supply. Fix: two starved stages, so each edge
+  sees one up-ramp and one down-ramp; the gaps agree within 0.05 ns.
+- **g fell 0.1 ns after pb rose** when made by a NOR and two inverters, so the latch window
+  overlapped the switch closing. Fix: the NOR drives g directly with strong pull-downs; margin
+  0.24 ns or more.
+- **Break-before-make of 0.62 ns at tt.** The phx pull-up starved at 1× ib started rising while phr
+  was still falling. Fix: starved at 0.4× ib, 1.44 ns or more at every corner.
 
 ## sca_array, sca_cellctl
 - **No operating point at −30 °C.** In SLEEP every cell's plates float on fA of leakage, and gmin
