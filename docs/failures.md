@@ -59,3 +59,14 @@ Each entry is a failure met while designing, its cause and its fix.
 - **Settling probe on the wrong edge at fs.** wt lagged pt by 1.06 ns through three stages, so the
   probe 20 ns after the top switch closed landed on pb's falling edge. Fix: a wider NOR and wtb
   driver bring wt within 0.57 ns of pt; the cell tracks about 20.6 ns.
+
+## Channel decks
+- **A channel run took over two hours of CPU.** About 850 PSP devices, and with gear steps at
+  reltol 1e-4 the solver took about 860 time points a clock cycle (median step 10 ps), at about
+  60 ms a point: 400 ns cost 786 s. The kit's MIM series resistor was not the cause (a plain
+  capacitor gave the same count). Fix: trapezoidal steps at reltol 2e-3, 2.8 times faster; on
+  the first 150 ns of a channel run, a held cell then differs from the gear-1e-4 run by at most
+  0.16 mV. The decks were also shortened (a wake-up count of 16 cycles in the channel, pedestal and
+  droop decks, the fewest triggers each figure needs).
+- **Segmentation fault with `.ic` on the cells' plates** while a stand-in phase generator built
+  from XSPICE gates was in the deck; with the transistor-level phase generator `.ic` runs.
