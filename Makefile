@@ -29,6 +29,8 @@ cosim: build/cosim/sca_ctrl_cosim.so build/cosim/sca_ctrl_cosim_least.so build/c
 build/cosim/sca_ctrl_cosim.so: N_READY := $(shell sed -n 's/.*parameter int N_READY = \([0-9]*\).*/\1/p' rtl/sca_ctrl.sv)
 build/cosim/sca_ctrl_cosim_least.so: N_READY := 4
 build/cosim/sca_ctrl_cosim_bench.so: N_READY := $(shell sed -n 's/^N_READY_BENCH = \([0-9]*\).*/\1/p' measure/stimulus.py)
+# the bench's wake-up count lives in measure/stimulus.py
+build/cosim/sca_ctrl_cosim_bench.so: measure/stimulus.py
 build/cosim/%.so: $(COSIM_SOURCES)
 	@rm -rf build/cosim/$*.work && mkdir -p build/cosim/$*.work
 	cd build/cosim/$*.work && cp ../../../rtl/cosim/sca_ctrl_cosim.v $*.v && \

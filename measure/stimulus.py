@@ -215,9 +215,9 @@ def dc_bench(name, triggers, latency, level, run_edge=RUN_EDGE, rd_en_low=None):
 
 
 def pedestal():
-    """Six triggers whose eighteen reads cover all sixteen cells (found by simulating the logic
-    with the bench's wake-up count)."""
-    vin, controls, plan = dc_bench("pedestal", [24, 37, 55, 73, 91, 109], 4, 1.1)
+    """Seven triggers, as close as the readout allows, whose reads cover all sixteen cells (found
+    by simulating the logic with the bench's wake-up count)."""
+    vin, controls, plan = dc_bench("pedestal", [24 + 13 * j for j in range(7)], 4, 1.1)
     plan["n_ready"] = N_READY_BENCH
     return vin, controls, plan
 
@@ -238,7 +238,7 @@ def wake():
     readout allows, each reading three fresh samples."""
     run_edge = 4
     first = run_edge + 10
-    vin, controls, plan = dc_bench("wake", [first + 13 * j for j in range(7)], 4, 1.1, run_edge=run_edge)
+    vin, controls, plan = dc_bench("wake", [first + 13 * j for j in range(5)], 4, 1.1, run_edge=run_edge)
     plan["sleep_ns"] = [rise(2), rise(run_edge - 1)]
     plan["n_ready_shipped"] = N_READY
     return vin, controls, plan

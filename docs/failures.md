@@ -47,7 +47,7 @@ Each entry is a failure met while designing, its cause and its fix.
   was still falling. Fix: starved at 0.4× ib, 1.44 ns or more at every corner.
 
 ## sca_array, sca_cellctl
-- **No operating point at −30 °C.** In SLEEP every cell's plates float on fA of leakage, and gmin
+- **No operating point at −30 °C (cell bench).** In SLEEP every cell's plates float on fA of leakage, and gmin
   and source stepping both failed. Fix: the block bench closes the write switches for the first
   1.8 ns; the channel decks start the plates at the reference with `.ic`.
 - **Latch never deselected at sf.** With a 1.1 ns g window, 4 µm pull-downs gated at 1.08 V lost to
@@ -70,3 +70,7 @@ Each entry is a failure met while designing, its cause and its fix.
   droop decks, the fewest triggers each figure needs).
 - **Segmentation fault with `.ic` on the cells' plates** while a stand-in phase generator built
   from XSPICE gates was in the deck; with the transistor-level phase generator `.ic` runs.
+- **No operating point at ss and sf.** With the cells' plates started at the reference by `.ic`,
+  gmin and source stepping still failed at −30 °C in the pedestal deck (every mismatch sample at
+  ss) and the channel deck at sf. Fix: `rshunt=1e12` in the simulator options, a 1 TΩ path from
+  every node; the operating point then converges at both corners.
