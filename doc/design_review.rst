@@ -64,13 +64,15 @@ test or run that covers it, and its status in this tree. "Logic unit bench" is
      - medium
      - Decks read after ready; droop reads the same cells twice, each its own reference.
      - The pedestal, droop and wake benches.
-     - Built. The pedestal deck is 4.6 µs and droop 4.2 µs, over the plan's 4 and 3.5 µs.
+     - Built: pedestal 2.9 µs, droop 2.7 µs, wake 2.0 µs, channel 3.4 µs. To fit CI's time these
+       decks (but wake) run the logic with a wake-up count of 16 cycles instead of 74.
    * - F7
      - CI time did not fit.
      - medium
      - One channel deck per corner carries function, INL, settling and RUN power.
      - ``.ci/run`` prints its wall time; the README records a channel run's CPU time.
-     - Recorded in the README.
+     - Not met as planned: a simulated µs costs about 8 to 10 CPU minutes, not 1. The decks were
+       shortened and the simulator's tolerance relaxed (docs/failures.md).
    * - F8
      - The buffer's noise line was too low (75 µV, not 65 µV).
      - low
@@ -118,6 +120,6 @@ test or run that covers it, and its status in this tree. "Logic unit bench" is
        measures another setting.
      - medium
      - N_READY = 74: the first samples the logic accepts are written within 1.95 µs of run↑.
-     - Wake bench: t_ship_us ≤ 2 µs and every read of such samples within 1 mV of the settled
-       pedestal (rows wake_shipped, wake_shipped_pedestal).
+     - Wake bench: t_ship_us ≤ 2 µs, and the pedestal settled within 1 mV before the first of
+       those samples (rows wake_shipped, wake_shipped_settled).
      - Fixed; see the wake rows.

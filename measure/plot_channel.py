@@ -26,7 +26,8 @@ def main(argv):
                  "o", ms=4, color=colours[kind], label=f"read back ({kind.split('_')[0]})")
     top.set_ylabel("V")
     top.legend(loc="upper left", fontsize=8)
-    top.set_xlim(t_us[0] + 2.0, t_us[-1])
+    first = min(r["predicted_ns"] for r in reads) * 1e-3
+    top.set_xlim(first - 0.3, t_us[-1])
     bottom.plot([r["predicted_ns"] * 1e-3 for r in reads], [r["error_mv"] for r in reads], "k.", ms=5)
     bottom.axhline(0, color="0.7", lw=0.5)
     bottom.set_ylabel("error, mV")

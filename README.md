@@ -20,7 +20,54 @@ line, so the charge it keeps does not depend on the signal. The channel has SLEE
 
 ## Results
 
-RESULTS_TABLE
+Figures of the schematic (no layout is extracted yet) at the typical corner, from `signoff sim
+signoff/turnstile.toml BENCH --corner tt` on the tree of commit cbe3d96 (22 Dec 2026), one run
+per bench; the pedestal row is the worst of its three fixed-seed mismatch samples, droop is at
+85 °C. No row has been judged at ss, ff, sf or fs yet: `signoff/pending` lists them as open.
+Logic rows come from the RTL.
+
+| row | limit | figure at tt | unit | status |
+|---|---|---|---|---|
+| channel writes a 40 MHz pulse train, holds it, reads back three samples per trigger | at most 5 | 2.9958 | mV | met |
+| INL of the write-to-read transfer, 0.6 to 1.6 V, endpoint fit | at most 2 | 0.21476 | mV | met |
+| settling of a 1.0 V change, 20 ns after the top switch closes | at most 0.5 | 0.11663 | mV | met |
+| RUN power, both supplies | at most 8 | 8.2508 | mW | missed |
+| each read comes from the cell that the logic wrote its sample into | at most 0 | 0 |  | met |
+| cell-to-cell pedestal sigma over 16 cells, untrimmed, fixed-seed mismatch | at most 0.5 | 0.18746 | mV | met |
+| cell-to-cell pedestal sigma, stretch | at most 0.25 | 0.18746 | mV | met (stretch) |
+| hold droop over 1 us at 85 C | at most 0.5 | 0.22249 | mV | met |
+| wake-up from SLEEP to a pedestal within 1 mV of settled | at most 2 | 0.1355 | us | met |
+| SLEEP current, both supplies (reported) | no limit | 925.15 | uA | measured (stretch) |
+| with the shipped wake-up count, the first samples the logic accepts are written within 2 us of run | at most 2 | 1.9355 | us | met |
+| and the pedestal is within 1 mV of settled before the first of them is written | at least 0 | 1.75 | us | met |
+| added input-referred noise, estimate from .noise plus kT/C | at most 200 | 166.29 | uV | met |
+| added input-referred noise, stretch | at most 150 | 166.29 | uV | missed (stretch) |
+| input buffer phase margin at unity gain, the worse of the write bus alone and with a cell | at least 60 | 70.955 | deg | met |
+| readout phase margin, the worse of flip-around (a cell and 2 pF) and reset | at least 60 | 72.582 | deg | met |
+| beta-multiplier leaves the zero-current state, from supply ramp and from power-down | at most 2 | 0.046235 | us | met |
+| bias: SLEEP leaves it at zero current | at most 1 | 0.0014764 | uA | met |
+| phase generator: pb falls within 2 ns of the clock's rising edge | at most 2 | 1.0069 | ns | met |
+| phase generator: the top switch opens 0.5 to 1.2 ns after the bottom switch | at least 0.5, at most 1.2 | 0.83833 | ns | met |
+| phase generator: switches stay open 2.5 to 3.5 ns, so every cell tracks at least 20 ns | at least 2.5, at most 3.5 | 2.923 | ns | met |
+| phase generator: reset drive and read phase never overlap, at least 1 ns apart | at least 1 | 1.8326 | ns | met |
+| write top switch: R_top flat within 30 ohm over 0.6 to 1.6 V | at most 30 | 10.391 | ohm | met |
+| a cell's bottom plate leaks at most 50 pA | at most 50 | 1.1069 | pA | met |
+| cell control: select level shifters within 5 ns | at most 5 | 0.5326 | ns | met |
+| the logic's unit testbench: selects never overlap, no read outside busy, refusals as specified | at most 0 | 0 |  | met |
+| the logic's unit testbench: checks made | at least 1000 | 16847 |  | met |
+| reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | met |
+
+Two figures need a word. The SLEEP current is taken 60 to 90 ns after the deck starts from its
+operating point, while the buffer's and readout's output stages are still discharging: they have
+no power-down switch of their own and rely on the bias current going to zero, so this is not yet
+the leakage-only SLEEP the plan aims at. The bottom-plate leakage includes the simulator's 1 TΩ
+path to ground (`rshunt`, 1.1 pA at 1.1 V); the devices alone leak 0.007 pA at tt.
+
+The channel at typical, from the same channel run: the shaper's output and every sample read back,
+at the instant its trigger and the latency predict, with its error after the fitted aperture delay
+(0.84 ns) and pedestal (−0.41 mV). The plot is made by `measure/plot_channel.py`.
+
+![channel at typical](docs/channel_tt.png)
 
 ## Running it
 
@@ -41,7 +88,14 @@ CI runs `.ci/run`: it installs what is missing, builds everything from source, r
 then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and its own
 wall time.
 
-CPU_TIME
+### CPU time
+
+A channel run is the unit of CI's time. The tt channel deck above (3.39 µs simulated, about 850
+PSP devices, trapezoidal steps at reltol 2e-3) took 1932 s of ngspice analysis time, with five
+other channel-level decks running beside it on the same 8-core machine: about 9.5 CPU minutes a
+simulated µs. The pedestal deck took 1403 s for 2.91 µs, droop 1207 s for 2.74 µs and wake 998 s
+for 2.01 µs. The whole sign-off runs 30 channel-level decks, about 850 CPU minutes, so on 8 cores
+it needs close to 110 minutes; each such deck has a time limit in `signoff/turnstile.toml`.
 
 ## Design
 
