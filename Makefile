@@ -12,11 +12,12 @@ all: netlists cosim stimuli
 
 netlists: $(NETLISTS)
 
-# xschem needs $(HOME)/.xschem; several netlisters started in one second can fail,
-# so the undo buffer is kept in memory
+# xschem needs a HOME with a .xschem folder (one under build/ when HOME is unset or empty);
+# several netlisters started in one second can fail, so the undo buffer is kept in memory
+XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 build/netlist/%.spice: xschem/%.sch
-	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
