@@ -1,5 +1,6 @@
 # turnstile-sca build and benches
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -21,8 +22,8 @@ build/netlist/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-# the logic as a d_cosim library: the shipped wake-up count (channel deck), the least one (wake
-# deck) and a shorter one for the pedestal and droop decks (measure/stimulus.py, N_READY_BENCH)
+# the logic as a d_cosim library: the shipped wake-up count, the least one (wake deck) and a
+# shorter one for the channel, pedestal and droop decks (measure/stimulus.py, N_READY_BENCH)
 COSIM_SOURCES := rtl/sca_ctrl.sv rtl/cosim/sca_ctrl_cosim.v
 .PHONY: cosim
 cosim: build/cosim/sca_ctrl_cosim.so build/cosim/sca_ctrl_cosim_least.so build/cosim/sca_ctrl_cosim_bench.so
@@ -74,8 +75,11 @@ sim: all
 .PHONY: test
 test: all
 	python3 -m pytest -q tests
-	$(MAKE) -s ctrl-unit
-	$(MAKE) -s ctrl-reset
+	@mkdir -p build/tb
+	$(MAKE) -s ctrl-unit | tee build/tb/ctrl-unit.txt
+	grep -qx 'failures = 0' build/tb/ctrl-unit.txt
+	$(MAKE) -s ctrl-reset | tee build/tb/ctrl-reset.txt
+	grep -qx 'x_outputs = 0' build/tb/ctrl-reset.txt
 
 .PHONY: clean
 clean:
