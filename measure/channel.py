@@ -48,6 +48,28 @@ def reads(w, vddl):
     return when, at(t, w["vout"], when), cell, index
 
 
+def read_table(w, plan):
+    """Every read of a run, checked against its plan: the triggers seen are the planned ones,
+    none was refused, each gave three reads with rd_idx 0, 1, 2. One entry per read."""
+    t = w["time"]
+    vddl = float(np.median(w["vddl"]))
+    edges = clock_edges(t, w["clk"], vddl)
+    cycles, lost = triggers(w, edges, vddl)
+    planned = sorted(p["cycle"] for p in plan["triggers"])
+    if list(cycles) != planned:
+        raise MeasureError(f"triggers seen at cycles {list(cycles)}, planned {planned}")
+    if lost.any():
+        raise MeasureError(f"trigger refused at cycle {cycles[lost][0]}")
+    when, value, cell, index = reads(w, vddl)
+    if len(when) != 3 * len(cycles):
+        raise MeasureError(f"{len(when)} reads for {len(cycles)} triggers")
+    if np.any(index != np.tile([0, 1, 2], len(cycles))):
+        raise MeasureError("rd_idx does not run 0, 1, 2 for each trigger")
+    samples = np.array([c - int(plan["latency"]) - 1 + k for c in cycles for k in range(3)])
+    return {"sample": samples, "sampled": edges[samples], "read": when, "cell": cell, "value": value,
+            "index": index, "edges": edges, "cycles": cycles}
+
+
 def written_cell(w, edges, sample, vddl):
     """Cell on wsel just after rising edge sample-1: the one that stores s(sample)."""
     probe = edges[sample - 1] + WSEL_PROBE
@@ -71,24 +93,13 @@ def analyse(w, plan):
     t = w["time"]
     vddl = float(np.median(w["vddl"]))
     vdd = float(np.median(w["vdd"]))
-    latency = int(plan["latency"])
-    edges = clock_edges(t, w["clk"], vddl)
-
-    cycles, lost = triggers(w, edges, vddl)
+    rows = read_table(w, plan)
+    edges, cycles = rows["edges"], rows["cycles"]
+    when, value, cell, index = rows["read"], rows["value"], rows["cell"], rows["index"]
     planned = {p["cycle"]: p["kind"] for p in plan["triggers"]}
-    if sorted(planned) != list(cycles):
-        raise MeasureError(f"triggers seen at cycles {list(cycles)}, planned {sorted(planned)}")
-    if lost.any():
-        raise MeasureError(f"trigger refused at cycle {cycles[lost][0]}")
 
-    when, value, cell, index = reads(w, vddl)
-    if len(when) != 3 * len(cycles):
-        raise MeasureError(f"{len(when)} reads for {len(cycles)} triggers")
-
-    samples = np.array([c - latency - 1 + k for c in cycles for k in range(3)])
+    samples = rows["sample"]
     kinds = [planned[c] for c in cycles for _ in range(3)]
-    if np.any(index != np.tile([0, 1, 2], len(cycles))):
-        raise MeasureError("rd_idx does not run 0, 1, 2 for each trigger")
     if np.any(when <= edges[samples]):
         raise MeasureError("a read came before its sample")
     addr_errors = sum(int(cell[i] != written_cell(w, edges, s, vddl)) for i, s in enumerate(samples))

@@ -8,33 +8,12 @@ import sys
 
 import numpy as np
 
-from measure.channel import PERIOD, clock_edges, load, reads, triggers
+from measure.channel import PERIOD, load, read_table
 from measure.waves import MeasureError, mean_between
 
 WAKE_BAND = 1e-3           # a settled pedestal is within 1 mV
 SETTLED_READS = 6          # the last reads define the settled pedestal
 SETTLED_SPAN = 0.5e-6
-
-
-def read_table(w, plan):
-    """One row per read: sample index, sample time, read time, cell, value."""
-    t = w["time"]
-    vddl = float(np.median(w["vddl"]))
-    edges = clock_edges(t, w["clk"], vddl)
-    cycles, lost = triggers(w, edges, vddl)
-    planned = [p["cycle"] for p in plan["triggers"]]
-    if list(cycles) != planned:
-        raise MeasureError(f"triggers seen at cycles {list(cycles)}, planned {planned}")
-    if lost.any():
-        raise MeasureError(f"trigger refused at cycle {cycles[lost][0]}")
-    when, value, cell, index = reads(w, vddl)
-    if len(when) != 3 * len(cycles):
-        raise MeasureError(f"{len(when)} reads for {len(cycles)} triggers")
-    if np.any(index != np.tile([0, 1, 2], len(cycles))):
-        raise MeasureError("rd_idx does not run 0, 1, 2 for each trigger")
-    samples = np.array([c - plan["latency"] - 1 + k for c in cycles for k in range(3)])
-    return {"sample": samples, "sampled": edges[samples], "read": when, "cell": cell, "value": value,
-            "edges": edges}
 
 
 def pedestal(w, plan):
