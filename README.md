@@ -57,6 +57,13 @@ Logic rows come from the RTL.
 | the logic's unit testbench: checks made | at least 1000 | 16847 |  | met |
 | reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | met |
 
+The block benches have also run at all five corners, in a `signoff run` of a copy of this tree
+whose four channel-level decks were replaced by stand-ins (commit ace07d7): every block row held.
+Worst over the corners: buffer phase margin 63.7°, readout 65.8°, bias start-up 0.049 µs, noise
+186 µV (ff; the 150 µV stretch is missed at tt, ff and fs), phase generator delay 1.35 ns, skew
+0.99 ns, gap 2.74 ns, break-before-make 1.44 ns, write-switch flatness 25.0 Ω, select shifters
+0.69 ns, bottom-plate leakage 1.14 pA.
+
 Two figures need a word. The SLEEP current is taken 60 to 90 ns after the deck starts from its
 operating point, while the buffer's and readout's output stages are still discharging: they have
 no power-down switch of their own and rely on the bias current going to zero, so this is not yet
