@@ -60,7 +60,7 @@ Logic rows come from the RTL.
 The block benches have also run at all five corners, in a `signoff run` of a copy of this tree
 whose four channel-level decks were replaced by stand-ins (commit ace07d7): every block row held.
 Worst over the corners: buffer phase margin 63.7°, readout 65.8°, bias start-up 0.049 µs, noise
-186 µV (ff; the 150 µV stretch is missed at tt, ff and fs), phase generator delay 1.35 ns, skew
+186 µV (ff; the 150 µV stretch is met at ss alone), phase generator delay 1.35 ns, skew
 0.99 ns, gap 2.74 ns, break-before-make 1.44 ns, write-switch flatness 25.0 Ω, select shifters
 0.69 ns, bottom-plate leakage 1.14 pA.
 
