@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, its cause and its fix.
+Each entry is a failure met while designing, its cause and its fix. Block figures come from
+`signoff sim` runs of the block's own bench at the corners named; channel figures from cut-down
+copies of the tt channel deck run by hand with ngspice, as each entry says.
 
 ## sca_buffer, sca_readout
 - **Loop gain 52–57 dB at 0.6 V input.** The second stage's mirror device was not at the first
@@ -63,10 +65,10 @@ Each entry is a failure met while designing, its cause and its fix.
 ## Channel decks
 - **A channel run took over two hours of CPU.** About 850 PSP devices, and with gear steps at
   reltol 1e-4 the solver took about 860 time points a clock cycle (median step 10 ps), at about
-  60 ms a point: 400 ns cost 786 s. The kit's MIM series resistor was not the cause (a plain
+  60 ms a point: the first 400 ns of the tt channel deck (commit f6bf24e) cost 786 s. The kit's MIM series resistor was not the cause (a plain
   capacitor gave the same count). Fix: trapezoidal steps at reltol 2e-3, 2.8 times faster; on
-  the first 150 ns of a channel run, a held cell then differs from the gear-1e-4 run by at most
-  0.16 mV. The decks were also shortened (a wake-up count of 16 cycles in the channel, pedestal and
+  the first 150 ns of the tt channel deck (commit f6bf24e, both runs by hand), a held cell then
+  differs from the gear-1e-4 run by at most 0.16 mV. The decks were also shortened (a wake-up count of 16 cycles in the channel, pedestal and
   droop decks, the fewest triggers each figure needs).
 - **Segmentation fault with `.ic` on the cells' plates** while a stand-in phase generator built
   from XSPICE gates was in the deck; with the transistor-level phase generator `.ic` runs.
