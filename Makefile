@@ -49,7 +49,8 @@ build/cosim/%.so: $(COSIM_SOURCES)
 ctrl-unit: build/tb/sca_ctrl_tb.vvp
 	vvp -n $< | grep -E '^(FAIL|checks|failures|reads)'
 
-build/tb/sca_ctrl_tb.vvp: rtl/sca_ctrl.sv tb/sca_ctrl_tb.sv
+# each testbench in tb/ around the logic
+build/tb/%.vvp: rtl/sca_ctrl.sv tb/%.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
@@ -89,7 +90,3 @@ clean:
 .PHONY: ctrl-reset
 ctrl-reset: build/tb/sca_ctrl_reset_tb.vvp
 	vvp -n $< | grep -E '^(unknown|x_outputs)'
-
-build/tb/sca_ctrl_reset_tb.vvp: rtl/sca_ctrl.sv tb/sca_ctrl_reset_tb.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
