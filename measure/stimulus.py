@@ -233,13 +233,17 @@ def droop():
     return vin, controls, plan
 
 
+# SLEEP current is taken over the last 0.1 us of a SLEEP that has lasted more than 1 us
+SLEEP_CYCLES = 46
+
+
 def wake():
-    """SLEEP for 0.1 us, then RUN with the least wake-up count and a trigger as often as the
+    """SLEEP for 1.1 us, then RUN with the least wake-up count and a trigger as often as the
     readout allows, each reading three fresh samples."""
-    run_edge = 4
+    run_edge = SLEEP_CYCLES
     first = run_edge + 10
     vin, controls, plan = dc_bench("wake", [first + 13 * j for j in range(5)], 4, 1.1, run_edge=run_edge)
-    plan["sleep_ns"] = [rise(2), rise(run_edge - 1)]
+    plan["sleep_ns"] = [rise(run_edge - 5), rise(run_edge - 1)]
     plan["n_ready_shipped"] = N_READY
     return vin, controls, plan
 
