@@ -48,7 +48,7 @@ Xarr wbus vref rd_idle rd_idle vdd vss
 * series with the cell, so the noise is referred to the held voltage. A 1 GH
 * choke closes the loop at DC only and sets vout to 1.1 V.
 Vwrite wr_idle 0 1.1
-Xro rinv vout vout vrefr vss vdd ib_ro vdd vss sca_readout
+Xro rinv vout vout vrefr vss vdd ib_ro vss vdd vss sca_readout
 Vcell vout cell_top dc 0 ac 1
 Xcell t_read b_read wr_idle wr_idle cell_top rinv vdd vss vss vss vdd vdd vss sca_cell
 * rinv wiring and the other cells' read switches (estimate)
@@ -60,7 +60,7 @@ Lread vout rinv 1G
 * reset: rinv's capacitance, which holds the reset kT/C when the switch
 * opens. The loop is closed at DC only, so that a test current at 10 MHz sees
 * the whole capacitance of rinv and none of the loop
-Xcp cp_inv cp_out cp_fb vrefc vdd vss ib_cp vdd vss sca_readout
+Xcp cp_inv cp_out cp_fb vrefc vdd vss ib_cp vss vdd vss sca_readout
 Lcp cp_out cp_fb 1G
 Ccpp cp_inv vss 0.3p
 Ccpl cp_out vss 2p

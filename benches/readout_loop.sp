@@ -39,9 +39,9 @@ Cr4 vrefr4 vss 10p
 Vwrite wr_idle 0 1.1
 
 * flip-around copies
-X1 rinv1 rout1 vout1 vrefr1 vss vdd ib1 vdd vss sca_readout
-X2 rinv2 rout2 vout2 vrefr2 vss vdd ib2 vdd vss sca_readout
-X3 rinv3 rout3 vout3 vrefr3 vss vdd ib3 vdd vss sca_readout
+X1 rinv1 rout1 vout1 vrefr1 vss vdd ib1 vss vdd vss sca_readout
+X2 rinv2 rout2 vout2 vrefr2 vss vdd ib2 vss vdd vss sca_readout
+X3 rinv3 rout3 vout3 vrefr3 vss vdd ib3 vss vdd vss sca_readout
 Vp1 vout1 rout1 dc 0 ac {1-sw}
 Vp2 vout2 rout2 dc 0 ac {1-sw}
 Vp3 vout3 rout3 dc 0 ac {1-sw}
@@ -70,7 +70,7 @@ Vo2 d2 rinv2 dc 0
 Vo3 d3 rinv3 dc 0.5
 
 * reset copy
-X4 rinv4 rout4 rfb4 vrefr4 vdd vss ib4 vdd vss sca_readout
+X4 rinv4 rout4 rfb4 vrefr4 vdd vss ib4 vss vdd vss sca_readout
 Vp4 rfb4 rout4 dc 0 ac {1-sw}
 Ip4 0 rfb4 dc 0 ac {sw}
 Cp4 rinv4 vss 0.3p

@@ -90,6 +90,134 @@ C {iopin.sym} -600 -320 0 0 {name=p57 lab=rfb}
 C {ipin.sym} -600 -280 0 0 {name=p51 lab=vrefr}
 C {ipin.sym} -600 -240 0 0 {name=p52 lab=phx}
 C {ipin.sym} -600 -200 0 0 {name=p53 lab=phxb}
+T {power-down: pd high (SLEEP) holds every node, so that only leakage flows} -200 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MPI l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=PMPIs lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=PMPIg lab=pd}
+C {lab_pin.sym} 20 830 0 0 {name=PMPId lab=pdb}
+C {lab_pin.sym} 20 800 0 0 {name=PMPIb lab=vdd}
+T {pd inverter} 40 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=PMNId lab=pdb}
+C {lab_pin.sym} -20 1000 0 0 {name=PMNIg lab=pd}
+C {lab_pin.sym} 20 1030 0 0 {name=PMNIs lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=PMNIb lab=vss}
+T {} 40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=MPB l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 770 0 0 {name=PMPBs lab=vdd}
+C {lab_pin.sym} 380 800 0 0 {name=PMPBg lab=pdb}
+C {lab_pin.sym} 420 830 0 0 {name=PMPBd lab=ib}
+C {lab_pin.sym} 420 800 0 0 {name=PMPBb lab=vdd}
+T {ib to vdd: MB, tail and pull-up off} 440 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1000 0 0 {name=MNS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=PMNSd lab=stage1}
+C {lab_pin.sym} 380 1000 0 0 {name=PMNSg lab=pd}
+C {lab_pin.sym} 420 1030 0 0 {name=PMNSs lab=vss}
+C {lab_pin.sym} 420 1000 0 0 {name=PMNSb lab=vss}
+T {stage1 to vss: M6 off} 440 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MNM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=PMNMd lab=mirror}
+C {lab_pin.sym} 780 1000 0 0 {name=PMNMg lab=pd}
+C {lab_pin.sym} 820 1030 0 0 {name=PMNMs lab=vss}
+C {lab_pin.sym} 820 1000 0 0 {name=PMNMb lab=vss}
+T {mirror to vss} 840 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MNT l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=PMNTd lab=tail}
+C {lab_pin.sym} 1180 1000 0 0 {name=PMNTg lab=pd}
+C {lab_pin.sym} 1220 1030 0 0 {name=PMNTs lab=vss}
+C {lab_pin.sym} 1220 1000 0 0 {name=PMNTb lab=vss}
+T {tail and input wells to vss: M1, M2 off} 1240 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=MNO l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=PMNOd lab=rout}
+C {lab_pin.sym} 1580 1000 0 0 {name=PMNOg lab=pd}
+C {lab_pin.sym} 1620 1030 0 0 {name=PMNOs lab=vss}
+C {lab_pin.sym} 1620 1000 0 0 {name=PMNOb lab=vss}
+T {rout (and rinv through the reset switch) to vss} 1640 950 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -160 0 0 {name=p54 lab=ib}
+T {wake: for about 100 ns after pd falls, MW shorts Rb and ib is held by ten times the bias (MBW and RK), so that Cb takes its working charge at once; through Rb from the bias alone it takes over 1 us} -200 1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MW l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=PMWs lab=ib}
+C {lab_pin.sym} -20 1400 0 0 {name=PMWg lab=swb}
+C {lab_pin.sym} 20 1430 0 0 {name=PMWd lab=pgate}
+C {lab_pin.sym} 20 1400 0 0 {name=PMWb lab=vdd}
+T {on in SLEEP and just after it; Cb would otherwise settle over 1 us} 40 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=RW w=0.5e-6 l=178e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1370 0 0 {name=PRW1 lab=pdb}
+C {lab_pin.sym} 400 1430 0 0 {name=PRW2 lab=wx}
+T {about 100 kOhm rppd (rhigh would spread 2.2x over the corners); with CW, wx crosses the inverter about 100 ns after pd falls} 440 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=CW model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1370 0 0 {name=PCW1 lab=wx}
+C {lab_pin.sym} 800 1430 0 0 {name=PCW2 lab=vss}
+T {1.5 pF} 840 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=MWR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=PMWRd lab=wx}
+C {lab_pin.sym} 1180 1400 0 0 {name=PMWRg lab=pd}
+C {lab_pin.sym} 1220 1430 0 0 {name=PMWRs lab=vss}
+C {lab_pin.sym} 1220 1400 0 0 {name=PMWRb lab=vss}
+T {wx to vss at once when pd rises} 1240 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MWP1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=PMWP1s lab=vdd}
+C {lab_pin.sym} -20 1700 0 0 {name=PMWP1g lab=wx}
+C {lab_pin.sym} 20 1730 0 0 {name=PMWP1d lab=wy}
+C {lab_pin.sym} 20 1700 0 0 {name=PMWP1b lab=vdd}
+T {weak first inverter: wx ramps slowly} 40 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1900 0 0 {name=MWN1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 0 {name=PMWN1d lab=wy}
+C {lab_pin.sym} -20 1900 0 0 {name=PMWN1g lab=wx}
+C {lab_pin.sym} 20 1930 0 0 {name=PMWN1s lab=vss}
+C {lab_pin.sym} 20 1900 0 0 {name=PMWN1b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1700 0 0 {name=MWP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1670 0 0 {name=PMWP2s lab=vdd}
+C {lab_pin.sym} 380 1700 0 0 {name=PMWP2g lab=wy}
+C {lab_pin.sym} 420 1730 0 0 {name=PMWP2d lab=swb}
+C {lab_pin.sym} 420 1700 0 0 {name=PMWP2b lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1900 0 0 {name=MWN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1870 0 0 {name=PMWN2d lab=swb}
+C {lab_pin.sym} 380 1900 0 0 {name=PMWN2g lab=wy}
+C {lab_pin.sym} 420 1930 0 0 {name=PMWN2s lab=vss}
+C {lab_pin.sym} 420 1900 0 0 {name=PMWN2b lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1700 0 0 {name=MBW l=0.5u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1670 0 0 {name=PMBWs lab=vdd}
+C {lab_pin.sym} 780 1700 0 0 {name=PMBWg lab=ib}
+C {lab_pin.sym} 820 1730 0 0 {name=PMBWd lab=nbw}
+C {lab_pin.sym} 820 1700 0 0 {name=PMBWb lab=vdd}
+T {9x MB, diode-connected through MBS during the wake pulse} 840 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1900 0 0 {name=MBS l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1870 0 0 {name=PMBSs lab=nbw}
+C {lab_pin.sym} 780 1900 0 0 {name=PMBSg lab=swb}
+C {lab_pin.sym} 820 1930 0 0 {name=PMBSd lab=ib}
+C {lab_pin.sym} 820 1900 0 0 {name=PMBSb lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1700 0 0 {name=MKS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1670 0 0 {name=PMKSd lab=nk}
+C {lab_pin.sym} 1180 1700 0 0 {name=PMKSg lab=kick}
+C {lab_pin.sym} 1220 1730 0 0 {name=PMKSs lab=vss}
+C {lab_pin.sym} 1220 1700 0 0 {name=PMKSb lab=vss}
+T {sink, on during the wake pulse only} 1240 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1900 0 0 {name=RK w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1870 0 0 {name=PRK1 lab=ib}
+C {lab_pin.sym} 1200 1930 0 0 {name=PRK2 lab=nk}
+T {about 27 kOhm: 90 uA at tt, so that ib sits near its working level with MB and MBW} 1240 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1700 0 0 {name=MKP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1670 0 0 {name=PMKP1s lab=vdd}
+C {lab_pin.sym} 1580 1700 0 0 {name=PMKP1g lab=pd}
+C {lab_pin.sym} 1620 1730 0 0 {name=PMKP1d lab=nkp}
+C {lab_pin.sym} 1620 1700 0 0 {name=PMKP1b lab=vdd}
+T {kick = NOR(pd, swb): the pulse alone, not SLEEP} 1640 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1900 0 0 {name=MKP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1870 0 0 {name=PMKP2s lab=nkp}
+C {lab_pin.sym} 1580 1900 0 0 {name=PMKP2g lab=swb}
+C {lab_pin.sym} 1620 1930 0 0 {name=PMKP2d lab=kick}
+C {lab_pin.sym} 1620 1900 0 0 {name=PMKP2b lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1700 0 0 {name=MKN1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1670 0 0 {name=PMKN1d lab=kick}
+C {lab_pin.sym} 1980 1700 0 0 {name=PMKN1g lab=pd}
+C {lab_pin.sym} 2020 1730 0 0 {name=PMKN1s lab=vss}
+C {lab_pin.sym} 2020 1700 0 0 {name=PMKN1b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1900 0 0 {name=MKN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1870 0 0 {name=PMKN2d lab=kick}
+C {lab_pin.sym} 1980 1900 0 0 {name=PMKN2g lab=swb}
+C {lab_pin.sym} 2020 1930 0 0 {name=PMKN2s lab=vss}
+C {lab_pin.sym} 2020 1900 0 0 {name=PMKN2b lab=vss}
+C {ipin.sym} -600 -140 0 0 {name=p58 lab=pd}
 C {iopin.sym} -600 -120 0 0 {name=p55 lab=vdd}
 C {iopin.sym} -600 -80 0 0 {name=p56 lab=vss}
