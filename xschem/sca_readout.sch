@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -330 0 0 {name=p1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=p2 lab=ib}
 C {lab_pin.sym} 20 -270 0 0 {name=p3 lab=ib}
 C {lab_pin.sym} 20 -300 0 0 {name=p4 lab=vdd}
-T {bias diode: sca_bias sinks 10 uA here; no current, no block current (SLEEP)} 40 -350 0 0 0.2 0.2 {}
+T {bias diode: sca_bias sinks 10 uA here; in SLEEP MPB holds it at vdd} 40 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M5 l=0.5u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=p5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=p6 lab=ib}
@@ -132,8 +132,14 @@ C {lab_pin.sym} 1620 970 0 0 {name=PMNOd lab=rout}
 C {lab_pin.sym} 1580 1000 0 0 {name=PMNOg lab=pd}
 C {lab_pin.sym} 1620 1030 0 0 {name=PMNOs lab=vss}
 C {lab_pin.sym} 1620 1000 0 0 {name=PMNOb lab=vss}
-T {rout (and rinv through the reset switch) to vss} 1640 950 0 0 0.2 0.2 {}
+T {rout to vss} 1640 950 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -160 0 0 {name=p54 lab=ib}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=MNR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 0 {name=PMNRd lab=rinv}
+C {lab_pin.sym} 1980 1000 0 0 {name=PMNRg lab=pd}
+C {lab_pin.sym} 2020 1030 0 0 {name=PMNRs lab=vss}
+C {lab_pin.sym} 2020 1000 0 0 {name=PMNRb lab=vss}
+T {rinv to vss as well: the reset switch alone would leave it to phx, whose pull-up the bias starves in SLEEP} 2040 950 0 0 0.2 0.2 {}
 T {wake: for about 100 ns after pd falls, MW shorts Rb and ib is held by ten times the bias (MBW and RK), so that Cb takes its working charge at once; through Rb from the bias alone it takes over 1 us} -200 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MW l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=PMWs lab=ib}
