@@ -97,7 +97,7 @@ foreach cell 1.6 0.6
     alterparam vcell = $cell
     alterparam start = $st
     reset
-    tran 20p 106n
+    tran 0.1n 106n
     let vs = -1
     let vinit = -1
     meas tran vs find v(vout) at=105n > /dev/null
