@@ -68,11 +68,13 @@ Xarr wbus vref rout rinv vdd vss wb0 wt0 wtb0 rd0 rdb0
 + woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd
 + sca_array
 
-* write top switch alone, on, for its resistance in the dc sweep: T = wbus + 1 mV
+* write switches alone, on, for their resistances in the dc sweep: T = wbus + 1 mV,
+* B = vref + 1 mV
 Xron ton bon won vfix vfix vfix vdd vss vdd vdd vss vss vdd sca_cell
 Vwon won 0 1.1
 Vton ton won 1m
 Vfix vfix 0 1.1
+Vbon bon vfix 1m
 * a held cell, switches off, T at 1.6 V and B at vref, for B's leakage
 Xoff toff boff vfix vfix vfix vfix vdd vss vss vss vdd vss vdd sca_cell
 Vtoff toff 0 1.6
@@ -82,7 +84,7 @@ Vboff boff 0 1.1
 .control
 set num_threads=1
 save v(wsel) v(rsel) v(xctl.sel) v(xctl.rs) v(wt0) v(xarr.t0) v(xarr.b0) v(wbus) v(vref)
-+ v(vdd) v(vddl) i(vton) i(vboff)
++ v(vdd) v(vddl) i(vton) i(vbon) i(vboff)
 
 * write top resistance over the span, and B's leakage
 dc Vwon 0.6 1.6 0.01
@@ -93,9 +95,14 @@ let rflat = rtop_max - rtop_min
 let r11 = -1
 meas dc r11 find rtop at=1.1
 let leak = abs(i(vboff)[0])*1e12
+let rbot = 1m/abs(i(vbon)[0])
+let rsum = rtop_max + rbot
 if r11 > 0
   echo "rtop_ohm = $&r11"
   echo "rflat_ohm = $&rflat"
+  echo "rtop_max_ohm = $&rtop_max"
+  echo "rbot_ohm = $&rbot"
+  echo "rsum_ohm = $&rsum"
   echo "leak_pa = $&leak"
 end
 

@@ -10,15 +10,23 @@
 Xcs t b cap_cmim w=25.77u l=25.77u
 
 * write bottom, B to vref
-* 14u: R_bot 219 ohm at fs, so R_top + R_bot stays under 300 ohm with the least charge
-XMwb b wb vref vss sg13_hv_nmos w=14u l=0.45u ng=2
+* 20u: R_bot 153 ohm at fs, so that R_top + R_bot stays under 300 ohm with the small top
+* switch; each um more adds about 1.5 mV of (signal-independent) pedestal
+XMwb b wb vref vss sg13_hv_nmos w=20u l=0.45u ng=2
 
-* write top, T to wbus, well at vdd
-* The pMOS is off below 1.3 V at ss and fs, so the nMOS alone must hold R_top within
-* 25 ohm from 0.6 to 1.3 V; the pMOS then holds it down up to 1.6 V.
-* R_top 13-41 ohm, flat within 25 ohm over 0.6-1.6 V at every corner
-XMwtn wbus wt t vss sg13_hv_nmos w=100u l=0.45u ng=10
-XMwtp wbus wtb t vdd sg13_hv_pmos w=200u l=0.4u ng=10
+* write top, T to wbus, pMOS well switched
+* The pMOS well follows T while the gate is on (Mwk), so the pMOS has no body effect and
+* takes over the top of the span where the nMOS fades; off, Mwv returns the well to vdd,
+* above any T or wbus. A well fixed to T would be forward biased by a held T below wbus.
+* R_top 58-131 ohm, flat within 20 ohm over 0.6-1.6 V at every corner (worst ss); each
+* off switch puts about 23.5 fF on wbus (was 97 fF with the well at vdd)
+XMwtn wbus wt t vss sg13_hv_nmos w=16u l=0.45u ng=2
+XMwtp wbus wtb t nw sg13_hv_pmos w=56u l=0.4u ng=4
+* well switches: only the well's charge passes, so small; Mwv in a well of its own at vdd
+XMwk nw wt t vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMwv nw wt vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+* estimated switched n-well to substrate, about 130 um2 and 50 um of edge
+Cnw nw vss 25f
 
 * read top, T to rout
 * read settling is static: 0.5-0.6 kohm at fs is enough
