@@ -37,12 +37,12 @@ Rs4 s4 in4 1k
 Rs5 s5 in5 1k
 Rs6 s6 in6 1k
 
-X1 in1 bus1 fb1 ib1 vdd vss sca_buffer
-X2 in2 bus2 fb2 ib2 vdd vss sca_buffer
-X3 in3 bus3 fb3 ib3 vdd vss sca_buffer
-X4 in4 bus4 fb4 ib4 vdd vss sca_buffer
-X5 in5 bus5 fb5 ib5 vdd vss sca_buffer
-X6 in6 bus6 fb6 ib6 vdd vss sca_buffer
+X1 in1 bus1 fb1 ib1 vss vdd vss sca_buffer
+X2 in2 bus2 fb2 ib2 vss vdd vss sca_buffer
+X3 in3 bus3 fb3 ib3 vss vdd vss sca_buffer
+X4 in4 bus4 fb4 ib4 vss vdd vss sca_buffer
+X5 in5 bus5 fb5 ib5 vss vdd vss sca_buffer
+X6 in6 bus6 fb6 ib6 vss vdd vss sca_buffer
 
 * Tian probes, bus side to feedback side
 Vp1 fb1 bus1 dc 0 ac {1-sw}

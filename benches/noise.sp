@@ -34,7 +34,7 @@ Crefc vrefc vss 10p
 * is reported apart.
 Vs shaper 0 dc 1.1 ac 1
 Rs shaper vin 1k
-Xbuf vin wbus wbus ib_buf vdd vss sca_buffer
+Xbuf vin wbus wbus ib_buf vss vdd vss sca_buffer
 Vread rd_idle 0 1.1
 * gate order per cell: wb wt wtb rd rdb
 Xarr wbus vref rd_idle rd_idle vdd vss

@@ -18,8 +18,8 @@ XMwb b wb vref vss sg13_hv_nmos w=20u l=0.45u ng=2
 * The pMOS well follows T while the gate is on (Mwk), so the pMOS has no body effect and
 * takes over the top of the span where the nMOS fades; off, Mwv returns the well to vdd,
 * above any T or wbus. A well fixed to T would be forward biased by a held T below wbus.
-* R_top 58-131 ohm, flat within 20 ohm over 0.6-1.6 V at every corner (worst ss); each
-* off switch puts about 23.5 fF on wbus (was 97 fF with the well at vdd)
+* R_top 68-131 ohm, flat within 20.1 ohm over 0.6-1.6 V at every corner (worst ss); each
+* off switch puts about 23 fF on wbus (was 97 fF with the well at vdd): 0.67 pF in all
 XMwtn wbus wt t vss sg13_hv_nmos w=16u l=0.45u ng=2
 XMwtp wbus wtb t nw sg13_hv_pmos w=56u l=0.4u ng=4
 * well switches: only the well's charge passes, so small; Mwv in a well of its own at vdd

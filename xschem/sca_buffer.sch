@@ -7,19 +7,19 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {sca_buffer: pMOS-input Miller OTA at unity gain, wfb is the (-) input (tied to wbus above)} -200 -520 0 0 0.3 0.3 {}
+T {sca_buffer: pMOS-input Miller OTA at unity gain, wfb is the (-) input (tied to wbus above); pd high is SLEEP} -200 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MB l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=p1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=p2 lab=ib}
 C {lab_pin.sym} 20 -270 0 0 {name=p3 lab=ib}
 C {lab_pin.sym} 20 -300 0 0 {name=p4 lab=vdd}
-T {bias diode: sca_bias sinks 10 uA here; no current, no block current (SLEEP)} 40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M5 l=0.5u w=208u ng=52 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {bias diode: sca_bias sinks 10 uA here; in SLEEP MPU lifts ib to vdd} 40 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M5 l=0.5u w=160u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=p5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=p6 lab=ib}
 C {lab_pin.sym} 420 -270 0 0 {name=p7 lab=tail}
 C {lab_pin.sym} 420 -300 0 0 {name=p8 lab=vdd}
-T {tail 52x MB (0.52 mA tt, 0.31 mA ss): pair gm for about 100 MHz into Cc} 440 -350 0 0 0.2 0.2 {}
+T {tail 40x MB (0.40 mA tt): pair gm for about 80 MHz into Cc} 440 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.7u w=400u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=p9 lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=p10 lab=wfb}
@@ -44,37 +44,68 @@ C {lab_pin.sym} 580 300 0 0 {name=p22 lab=mirror}
 C {lab_pin.sym} 620 330 0 0 {name=p23 lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=p24 lab=vss}
 T {mirror output} 640 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M6 l=0.45u w=88u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M6 l=0.45u w=44u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=p25 lab=wbus}
 C {lab_pin.sym} 980 300 0 0 {name=p26 lab=stage1}
 C {lab_pin.sym} 1020 330 0 0 {name=p27 lab=vss}
 C {lab_pin.sym} 1020 300 0 0 {name=p28 lab=vss}
-T {second stage, 1 mA: min L for least Cgs on stage1 (PM); W puts stage1 within 10 mV of mirror} 1040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=M7 l=0.5u w=400u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {second stage, 0.4 mA: min L for least Cgs on stage1 (PM); W puts stage1 near mirror} 1040 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=M7 l=0.5u w=160u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=p29 lab=vdd}
 C {lab_pin.sym} 980 -300 0 0 {name=p30 lab=pgate}
 C {lab_pin.sym} 1020 -270 0 0 {name=p31 lab=wbus}
 C {lab_pin.sym} 1020 -300 0 0 {name=p32 lab=vdd}
-T {pull-up 100x MB (1.0 mA tt): gm2 doubled for the 1.85 pF bus and the cell; class-AB through Cb} 1040 -350 0 0 0.2 0.2 {}
+T {pull-up 40x MB (0.4 mA tt) for the 0.67 pF bus and the cell; class-AB through Cb} 1040 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=p33 lab=comp}
 C {lab_pin.sym} 800 130 0 0 {name=p34 lab=stage1}
-T {Miller 4.0 pF: GBW about 95 MHz, PM 64-78 deg with bus and cell; lower kT/Cc noise} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=0.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller 4.0 pF: GBW 68-99 MHz, PM 64-81 deg with bus and cell; kept for kT/Cc noise} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 0 {name=p35 lab=wbus}
 C {lab_pin.sym} 800 -70 0 0 {name=p36 lab=comp}
-T {about 0.28 kOhm: its noise, about kT Rz gm2/CL, was most of the track noise at 0.5 kOhm} 840 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cb model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+T {about 0.43 kOhm, near 1/gm2 of the smaller output stage; its noise goes as kT Rz gm2/CL} 840 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cb model=cap_cmim w=20.2e-6 l=20.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=p37 lab=pgate}
 C {lab_pin.sym} 1400 30 0 0 {name=p38 lab=stage1}
-T {1.5 pF, about 3x Cgg of M7, so most of the stage1 swing reaches pgate} 1440 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=Rb w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.6 pF, scaled with M7, so most of the stage1 swing reaches pgate} 1440 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=Rb w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -330 0 0 {name=p39 lab=ib}
 C {lab_pin.sym} 1400 -270 0 0 {name=p40 lab=pgate}
-T {about 50 kOhm: pgate rests at the MB bias, 0.1 us time constant} 1440 -350 0 0 0.2 0.2 {}
+T {about 100 kOhm, 0.1 us with Cb and M7: shorter leaves a slow settling tail (0.33 mV at 50 ns), and it sets the wake-up} 1440 -350 0 0 0.2 0.2 {}
+T {power-down: pd high (SLEEP) turns every current path off; all nodes held} -200 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPI l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=p50 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=p51 lab=pd}
+C {lab_pin.sym} 20 630 0 0 {name=p52 lab=pdb}
+C {lab_pin.sym} 20 600 0 0 {name=p53 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNI l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=p54 lab=pdb}
+C {lab_pin.sym} -20 800 0 0 {name=p55 lab=pd}
+C {lab_pin.sym} 20 830 0 0 {name=p56 lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=p57 lab=vss}
+T {pdb for the pull-up; it loads pd with 2 fF} 40 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MPU l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=p58 lab=vdd}
+C {lab_pin.sym} 380 600 0 0 {name=p59 lab=pdb}
+C {lab_pin.sym} 420 630 0 0 {name=p60 lab=ib}
+C {lab_pin.sym} 420 600 0 0 {name=p61 lab=vdd}
+T {SLEEP: ib to vdd, so MB, M5 and (through Rb) M7 are off; sca_bias sinks nothing then} 440 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MPS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=p62 lab=stage1}
+C {lab_pin.sym} 780 600 0 0 {name=p63 lab=pd}
+C {lab_pin.sym} 820 630 0 0 {name=p64 lab=vss}
+C {lab_pin.sym} 820 600 0 0 {name=p65 lab=vss}
+T {SLEEP: stage1 to vss, M6 off} 840 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MPW l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=p66 lab=wbus}
+C {lab_pin.sym} 1180 600 0 0 {name=p67 lab=pd}
+C {lab_pin.sym} 1220 630 0 0 {name=p68 lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=p69 lab=vss}
+T {SLEEP: wbus to vss (2 fF on the bus); tail and mirror then rest near 0.4 V on leakage} 1240 550 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -400 0 0 {name=p41 lab=vin}
 C {iopin.sym} -600 -360 0 0 {name=p42 lab=wbus}
 C {ipin.sym} -600 -320 0 0 {name=p46 lab=wfb}
 C {iopin.sym} -600 -280 0 0 {name=p43 lab=ib}
+C {ipin.sym} -600 -260 0 0 {name=p47 lab=pd}
 C {iopin.sym} -600 -240 0 0 {name=p44 lab=vdd}
 C {iopin.sym} -600 -200 0 0 {name=p45 lab=vss}
