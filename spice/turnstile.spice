@@ -95,9 +95,9 @@ cr15 rsel15 vss 15f
 * analog blocks
 xbias pdh ib_buf ib_ro ib_skew vdd vss sca_bias
 * both amplifiers close their feedback at the top: wfb at the bus, rfb at the output
-xbuf vin wbus wbus ib_buf vdd vss sca_buffer
+xbuf vin wbus wbus ib_buf pdh vdd vss sca_buffer
 xskew clk_b ro_rst_b pd_b ib_skew pb pbb pt ptb g gb phx phxb phr phrb pdh vdd vddl vss sca_skew
-xro rinv vout vout vrefr phx phxb ib_ro vdd vss sca_readout
+xro rinv vout vout vrefr phx phxb ib_ro pdh vdd vss sca_readout
 
 * phase lines along the 16 cell controls, about 400 um each (estimate)
 cpb pb vss 60f
