@@ -71,5 +71,7 @@ if ok
 else
   echo "bias_start: a measure failed or the zero-current state survived; no figures"
 end
+* analysis time for the CPU sum that CI prints
+rusage time
 .endc
 .end

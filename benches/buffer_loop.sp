@@ -169,5 +169,7 @@ if $failed = 0
 else
   echo "buffer_loop: a check failed, no figures"
 end
+* analysis time for the CPU sum that CI prints
+rusage time
 .endc
 .end

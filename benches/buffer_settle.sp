@@ -161,5 +161,7 @@ if (ia gt 0) & (ib gt 0)
   let ibuf = 1000*(ia + ib)/2
   echo "ibuf_ma = $&ibuf"
 end
+* analysis time for the CPU sum that CI prints
+rusage time
 .endc
 .end

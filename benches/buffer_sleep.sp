@@ -107,5 +107,7 @@ if (irun gt 0) & (iend gt 0) & (isleep gt -1) & (t_fall gt 1.7u) & (wend gt 0)
 else
   echo "buffer_sleep: a check failed, no figures"
 end
+* analysis time for the CPU sum that CI prints
+rusage time
 .endc
 .end

@@ -146,5 +146,7 @@ if $failed = 0
 else
   echo "noise: a check failed, no figures"
 end
+* analysis time for the CPU sum that CI prints
+rusage time
 .endc
 .end

@@ -135,5 +135,7 @@ if ok
 else
   echo "rail_start: a read failed; no figures"
 end
+* analysis time for the CPU sum that CI prints
+rusage time
 .endc
 .end

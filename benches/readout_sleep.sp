@@ -106,5 +106,7 @@ else
   echo "vout in RUN $&vrun V, at the end $&vfinal V, pd falls at $&t_fall s, last out of band $&t_last s"
   echo "readout_sleep: a measure failed or the readout did not recover; no figures"
 end
+* analysis time for the CPU sum that CI prints
+rusage time
 .endc
 .end

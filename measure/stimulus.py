@@ -30,8 +30,9 @@ def after_fall(k):
 
 
 # The channel, pedestal and droop decks run the logic with a wake-up count of N_READY_BENCH
-# (0.4 us), to keep CI's time; the wake bench shows how long the analog really takes.
-N_READY_BENCH = 16
+# (0.55 us), to keep CI's time; it covers the buffer's wake-up of at most 0.54 us (buffer_sleep),
+# and the wake bench shows how long the whole channel really takes.
+N_READY_BENCH = 22
 
 
 def shaper_shape(tau_tail=40.0):
@@ -217,7 +218,7 @@ def dc_bench(name, triggers, latency, level, run_edge=RUN_EDGE, rd_en_low=None):
 def pedestal():
     """Seven triggers, as close as the readout allows, whose reads cover all sixteen cells (found
     by simulating the logic with the bench's wake-up count)."""
-    vin, controls, plan = dc_bench("pedestal", [24 + 13 * j for j in range(7)], 4, 1.1)
+    vin, controls, plan = dc_bench("pedestal", [30 + 13 * j for j in range(7)], 4, 1.1)
     plan["n_ready"] = N_READY_BENCH
     return vin, controls, plan
 
@@ -226,8 +227,8 @@ def droop():
     """The same three cells read twice: after 9 to 15 cycles of hold, and 40 cycles (1.0 us)
     later with rd_en low. The second trigger lands on the same cells because nothing is held
     in between and the pointer cycles every 16 cycles."""
-    second = 55
-    vin, controls, plan = dc_bench("droop", [24, second], 4, 1.1, rd_en_low=(second, second + 40))
+    second = 61
+    vin, controls, plan = dc_bench("droop", [30, second], 4, 1.1, rd_en_low=(second, second + 40))
     plan["extra_hold_cycles"] = 40
     plan["n_ready"] = N_READY_BENCH
     return vin, controls, plan

@@ -28,6 +28,34 @@ copies of the tt channel deck run by hand with ngspice, as each entry says.
   `.options rshunt=1e10` in that deck (a 16 Hz corner on 1 pF, far below the loop's band).
 - **Coupled probe copies.** Readout probe copies that shared one vrefr source through its 50 Ω
   coupled their injections and read 38° instead of 88°. Fix: one reference source per copy.
+- **Slow settling tail after the buffer's output stage was halved** for the 0.67 pF bus: 0.33 mV
+  at ss, flat from 16 to 22 ns. After each kick pgate keeps an offset that decays with
+  Rb·(Cb + the pull-up's gate), about 50 ns; halving Rb made it 1.2 mV. Fix: Rb about 100 kΩ,
+  0.114 mV at ss (buffer_settle).
+- **A class-A buffer output** (pgate tied to ib) woke in 0.07 µs but settled to 4.7 mV at ss,
+  because the fixed pull-up current slews the kick and stage1 saturates. Fix: class AB kept.
+- **Holding the buffer's stage1 near vdd − |Vt| in SLEEP,** to wake faster, drew 24–50 µA through
+  the input pair and the mirror. Fix: stage1 goes to vss in SLEEP.
+- **Buffer wake-up 0.31–0.54 µs (open).** pd lifts pgate to vdd to turn the pull-up off, and pgate
+  returns through the same slow network that sets the settling tail. A switch across Rb for a
+  moment after pd falls, as the readout has, is the next step (row buffer_wake).
+- **Readout slow to wake after a real SLEEP.** With pgate at vdd and stage1 at vss, Cb had to lose
+  about 1.8 V of charge through Rb into the bias's 10 µA, about 260 ns, and the reset level stayed
+  2 mV off for over 1 µs. Shorting Rb alone did not help, since the bias current still had to move
+  Cb's charge. Fix: for about 100 ns after pd falls Rb is shorted while a 9× copy of the bias
+  diode and a 27 kΩ sink hold ib; within 1 mV in 77–111 ns at every corner (readout_sleep).
+- **rhigh unfit for the readout's wake delay:** its sheet resistance and temperature coefficient
+  spread the delay 2.2× over the corners. Fix: rppd with a MIM.
+- **Large steps starve the readout's tail (open).** When stage1 jumps, Cb lifts pgate, Rb then
+  feeds the bias sink from pgate and MB turns off. Moving Rb onto its own 5 µA copy kept the tail
+  clean but slowed pgate (vss-start read error 0.7 to 14 mV); a 12.5 kΩ Rb starved it harder
+  (8.9 mV). Both reverted; this is one cause of the rail-start miss below.
+- **A read that starts with vout at a rail (open, row rail_start_read).** From vdd the reset
+  window of about 22 ns is too short to slew vout to 1.1 V at tail current over Cc (about
+  65 V/µs, 33 ns), and the nMOS reset switch caps rinv near vdd − Vth: the read is volts off. From
+  vss the read is 0.24–6.2 mV off, because Cb relaxes over about 260 ns and the first stage's low
+  gain lets stage1's level reach the output. Next steps: a pgate bias stiff both ways and apart
+  from ib, more first-stage gain, a slew boost on large errors, or a longer reset from the logic.
 
 ## Noise bench
 - **Per-device noise totals are wrong for the kit's OSDI models** (Rz showed 720 µV of a 152 µV
@@ -61,6 +89,14 @@ copies of the tt channel deck run by hand with ngspice, as each entry says.
 - **Settling probe on the wrong edge at fs.** wt lagged pt by 1.06 ns through three stages, so the
   probe 20 ns after the top switch closed landed on pb's falling edge. Fix: a wider NOR and wtb
   driver bring wt within 0.57 ns of pt; the cell tracks about 20.6 ns.
+- **A wider write pair with its well at vdd cannot make the bus small.** At ss the nMOS alone
+  carries 0.6–1.3 V, and flatness within 30 Ω then needs R(0.6 V) of 21 Ω or less, about 97 fF of
+  off switch a cell (1.85 pF of bus). Fix: the pMOS well is switched to T while the gate is on
+  and to vdd while it is off, so the pMOS has no body effect and takes over the top of the span:
+  16/56 µm, 23 fF a cell, 0.67 pF of bus, flatness 20.1 Ω at ss (cell_rw at every corner).
+- **R_top + R_bot 332 Ω at fs with the small top switch,** the 14 µm bottom switch alone being
+  219 Ω there. Fix: bottom switch 20 µm (153 Ω at fs, 284 Ω in all). It adds about 1.5 mV of
+  signal-independent pedestal per µm.
 
 ## Channel decks
 - **A channel run took over two hours of CPU.** About 850 PSP devices, and with gear steps at
