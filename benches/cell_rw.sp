@@ -15,22 +15,36 @@ Vss vss 0 0
 
 * phases, PWL stand-ins for sca_skew: 25 ns cycle, 0.3 ns edges. Cell 0 tracks wbus
 * until 1 ns (defined start), then SLEEP (pb = pt = 0, g = 1) until 23 ns; from there each
-* cycle pb falls at 20 + 25k ns, pt 0.8 ns later, both rise 3.0 ns after their fall, and
-* g is high between pt's fall and pb's rise
-Vpb pb 0 pwl(0 {vdd} 1n {vdd} 1.3n 0 23n 0 23.3n {vdd} 45n {vdd} 45.3n 0 48n 0 48.3n {vdd}
+* cycle pb falls at 20 + 25k ns, ptb rises 0.8 ns later and pt falls 0.2 ns after ptb, all
+* return 3.0 ns after their fall, and g is high between pt's fall and pb's rise. Each phase
+* comes through the output resistance of its sca_skew driver and carries the other 15 cell
+* controls and its wire
+Vpb pb_s 0 pwl(0 {vdd} 1n {vdd} 1.3n 0 23n 0 23.3n {vdd} 45n {vdd} 45.3n 0 48n 0 48.3n {vdd}
 + 70n {vdd} 70.3n 0 73n 0 73.3n {vdd} 95n {vdd} 95.3n 0 98n 0 98.3n {vdd})
-Vpbb pbb 0 pwl(0 0 1n 0 1.3n {vdd} 23n {vdd} 23.3n 0 45n 0 45.3n {vdd} 48n {vdd} 48.3n 0
+Vpbb pbb_s 0 pwl(0 0 1n 0 1.3n {vdd} 23n {vdd} 23.3n 0 45n 0 45.3n {vdd} 48n {vdd} 48.3n 0
 + 70n 0 70.3n {vdd} 73n {vdd} 73.3n 0 95n 0 95.3n {vdd} 98n {vdd} 98.3n 0)
-Vpt pt 0 pwl(0 {vdd} 1.8n {vdd} 2.1n 0 23.8n 0 24.1n {vdd} 45.8n {vdd} 46.1n 0 48.8n 0
-+ 49.1n {vdd} 70.8n {vdd} 71.1n 0 73.8n 0 74.1n {vdd} 95.8n {vdd} 96.1n 0 98.8n 0 99.1n {vdd})
-Vptb ptb 0 pwl(0 0 1.8n 0 2.1n {vdd} 23.8n {vdd} 24.1n 0 45.8n 0 46.1n {vdd} 48.8n {vdd}
+Vptb ptb_s 0 pwl(0 0 1.8n 0 2.1n {vdd} 23.8n {vdd} 24.1n 0 45.8n 0 46.1n {vdd} 48.8n {vdd}
 + 49.1n 0 70.8n 0 71.1n {vdd} 73.8n {vdd} 74.1n 0 95.8n 0 96.1n {vdd} 98.8n {vdd} 99.1n 0)
-Vg g 0 pwl(0 {vdd} 22.7n {vdd} 23n 0 46.1n 0 46.4n {vdd} 47.7n {vdd} 48n 0 71.1n 0
-+ 71.4n {vdd} 72.7n {vdd} 73n 0 96.1n 0 96.4n {vdd} 97.7n {vdd} 98n 0)
-Vgb gb 0 pwl(0 0 22.7n 0 23n {vdd} 46.1n {vdd} 46.4n 0 47.7n 0 48n {vdd} 71.1n {vdd} 71.4n 0
-+ 72.7n 0 73n {vdd} 96.1n {vdd} 96.4n 0 97.7n 0 98n {vdd})
-Vphr phr 0 pwl(0 0 110n 0 110.3n {vdd} 116n {vdd} 116.3n 0)
-Vphrb phrb 0 pwl(0 {vdd} 110n {vdd} 110.3n 0 116n 0 116.3n {vdd})
+Vpt pt_s 0 pwl(0 {vdd} 2n {vdd} 2.3n 0 24n 0 24.3n {vdd} 46n {vdd} 46.3n 0 49n 0
++ 49.3n {vdd} 71n {vdd} 71.3n 0 74n 0 74.3n {vdd} 96n {vdd} 96.3n 0 99n 0 99.3n {vdd})
+Vg g_s 0 pwl(0 {vdd} 22.7n {vdd} 23n 0 46.3n 0 46.6n {vdd} 47.7n {vdd} 48n 0 71.3n 0
++ 71.6n {vdd} 72.7n {vdd} 73n 0 96.3n 0 96.6n {vdd} 97.7n {vdd} 98n 0)
+Vphr phr_s 0 pwl(0 0 110n 0 110.3n {vdd} 116n {vdd} 116.3n 0)
+Vphrb phrb_s 0 pwl(0 {vdd} 110n {vdd} 110.3n 0 116n 0 116.3n {vdd})
+Rpb pb_s pb 400
+Cpb pb 0 0.1p
+Rpbb pbb_s pbb 300
+Cpbb pbb 0 0.12p
+Rptb ptb_s ptb 150
+Cptb ptb 0 0.2p
+Rpt pt_s pt 400
+Cpt pt 0 0.15p
+Rg g_s g 300
+Cg g 0 0.3p
+Rphr phr_s phr 400
+Cphr phr 0 0.1p
+Rphrb phrb_s phrb 800
+Cphrb phrb 0 0.1p
 
 * selects from kit buffers at vddl, as from the logic. wsel toggles while g is high in
 * SLEEP (level shifter delays), then selects the cell for the cycles at 20 ns (tracks
@@ -42,7 +56,7 @@ Xbw wsel wsel_in vddl vss sg13g2_buf_1
 Xbr rsel rsel_in vddl vss sg13g2_buf_1
 
 * the cell's control
-Xctl wsel rsel pb pbb pt ptb g gb phr phrb wb0 wt0 wtb0 rd0 rdb0 vdd vddl vss sca_cellctl
+Xctl wsel rsel pb pbb pt ptb g phr phrb wb0 wt0 wtb0 rd0 rdb0 vdd vddl vss sca_cellctl
 
 * write bus: 1.0 V step through 100 ohm, standing in for sca_buffer
 Vwbus wbus_src 0 pwl(0 0.6 55n 0.6 55.3n 1.6)

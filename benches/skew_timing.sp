@@ -1,4 +1,4 @@
-* skew_timing: sca_skew phases from kit standard-cell drivers at vddl
+* skew_timing: sca_skew biased by sca_bias, driving 16 sca_cellctl and the array
 .param vdd=3.3 vddl=1.2
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
@@ -6,6 +6,9 @@
 .lib cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/netlist/sca_skew.spice
+.include ../build/netlist/sca_bias.spice
+.include ../build/netlist/sca_cellctl.spice
+.include ../spice/sca_array.spice
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
@@ -20,36 +23,89 @@ Vrst rst_src 0 PULSE(0 {vddl} 60n 0.5n 0.5n 40n 80n)
 Rrst rst_src rst_in 50
 Xb_rst ro_rst rst_in vddl 0 sg13g2_buf_1
 
-* SLEEP until 40 ns, and again from 190 ns
-Vpd pd_src 0 PWL(0 {vddl} 40n {vddl} 40.5n 0 190n 0 190.5n {vddl})
+* SLEEP until 20 ns, and again from 190 ns; ro_rst stays low in SLEEP here, so pd alone
+* must hold the read phase off
+Vpd pd_src 0 PWL(0 {vddl} 20n {vddl} 20.5n 0 190n 0 190.5n {vddl})
 Rpd pd_src pd_in 50
 Xb_pd pd pd_in vddl 0 sg13g2_buf_1
 
-* stand-in for sca_bias: its 10 uA sink on the ib diode
-Iib ib 0 10u
+* the bias, powered down with the phase generator; the amplifiers' bias outputs into 100 kohm
+Xbias pdh ib_buf ib_ro ib vdd 0 sca_bias
+Rib_buf vdd ib_buf 100k
+Rib_ro vdd ib_ro 100k
 
-Xskew clk ro_rst pd ib pb pbb pt ptb g gb phx phxb phr phrb pdh vdd vddl 0 sca_skew
+Xskew clk ro_rst pd ib pb pbb pt ptb g phx phxb phr phrb pdh vdd vddl 0 sca_skew
 
-* loads (estimates): 16 cell-control blocks, 16 x 6 fF of gates plus 60 fF of wire
-Cpb pb 0 0.2p
-Cpbb pbb 0 0.2p
-Cpt pt 0 0.2p
-Cptb ptb 0 0.2p
-Cg g 0 0.2p
-Cgb gb 0 0.2p
-Cphr phr 0 0.2p
-Cphrb phrb 0 0.2p
-* the readout's reset switch
+* phase lines along the 16 cell controls, about 400 um each (estimate, as in the channel)
+Cpb pb 0 60f
+Cpbb pbb 0 60f
+Cpt pt 0 60f
+Cptb ptb 0 60f
+Cg g 0 60f
+Cphr phr 0 60f
+Cphrb phrb 0 60f
+* the readout's reset switch and its dummy, with wire
 Cphx phx 0 20f
 Cphxb phxb 0 20f
 * sca_bias's power-down gates and wire
 Cpdh pdh 0 10f
 
+* one cell is written every cycle (cell 0, and cell 2 in one cycle) and cell 1 is read-selected,
+* so that every phase line carries its heaviest gate load; the selects come through 50 ohm from
+* vddl-level sources
+Vsel1 sel_on 0 {vddl}
+Rsel1 sel_on sel_hi 50
+Rsel0 0 sel_lo 50
+* for the cycle sampled at 155 ns cell 2 takes cell 0's place on wsel, changed at the falling
+* clock edges as the logic does
+Vwsel0 wsel0_src 0 PWL(0 {vddl} 117.5n {vddl} 117.8n 0 142.5n 0 142.8n {vddl})
+Rwsel0 wsel0_src wsel0 50
+Vwsel2 wsel2_src 0 PWL(0 0 117.5n 0 117.8n {vddl} 142.5n {vddl} 142.8n 0)
+Rwsel2 wsel2_src wsel2 50
+Xc0 wsel0 sel_lo pb pbb pt ptb g phr phrb wb0 wt0 wtb0 rd0 rdb0 vdd vddl 0 sca_cellctl
+Xc1 sel_lo sel_hi pb pbb pt ptb g phr phrb wb1 wt1 wtb1 rd1 rdb1 vdd vddl 0 sca_cellctl
+Xc2 wsel2 sel_lo pb pbb pt ptb g phr phrb wb2 wt2 wtb2 rd2 rdb2 vdd vddl 0 sca_cellctl
+Xc3 sel_lo sel_lo pb pbb pt ptb g phr phrb wb3 wt3 wtb3 rd3 rdb3 vdd vddl 0 sca_cellctl
+Xc4 sel_lo sel_lo pb pbb pt ptb g phr phrb wb4 wt4 wtb4 rd4 rdb4 vdd vddl 0 sca_cellctl
+Xc5 sel_lo sel_lo pb pbb pt ptb g phr phrb wb5 wt5 wtb5 rd5 rdb5 vdd vddl 0 sca_cellctl
+Xc6 sel_lo sel_lo pb pbb pt ptb g phr phrb wb6 wt6 wtb6 rd6 rdb6 vdd vddl 0 sca_cellctl
+Xc7 sel_lo sel_lo pb pbb pt ptb g phr phrb wb7 wt7 wtb7 rd7 rdb7 vdd vddl 0 sca_cellctl
+Xc8 sel_lo sel_lo pb pbb pt ptb g phr phrb wb8 wt8 wtb8 rd8 rdb8 vdd vddl 0 sca_cellctl
+Xc9 sel_lo sel_lo pb pbb pt ptb g phr phrb wb9 wt9 wtb9 rd9 rdb9 vdd vddl 0 sca_cellctl
+Xc10 sel_lo sel_lo pb pbb pt ptb g phr phrb wb10 wt10 wtb10 rd10 rdb10 vdd vddl 0 sca_cellctl
+Xc11 sel_lo sel_lo pb pbb pt ptb g phr phrb wb11 wt11 wtb11 rd11 rdb11 vdd vddl 0 sca_cellctl
+Xc12 sel_lo sel_lo pb pbb pt ptb g phr phrb wb12 wt12 wtb12 rd12 rdb12 vdd vddl 0 sca_cellctl
+Xc13 sel_lo sel_lo pb pbb pt ptb g phr phrb wb13 wt13 wtb13 rd13 rdb13 vdd vddl 0 sca_cellctl
+Xc14 sel_lo sel_lo pb pbb pt ptb g phr phrb wb14 wt14 wtb14 rd14 rdb14 vdd vddl 0 sca_cellctl
+Xc15 sel_lo sel_lo pb pbb pt ptb g phr phrb wb15 wt15 wtb15 rd15 rdb15 vdd vddl 0 sca_cellctl
+
+* the array: write bus at 1.1 V through 100 ohm, reference through 50 ohm, read nets held at
+* the reference through 10 kohm
+Vwbus wbus_src 0 1.1
+Rwbus wbus_src wbus 100
+Vref vref_src 0 1.1
+Rref vref_src vref 50
+Vrefr vrefr 0 1.1
+Rrout vrefr rout 10k
+Rrinv vrefr rinv 10k
+Xarr wbus vref rout rinv vdd 0 wb0 wt0 wtb0 rd0 rdb0 wb1 wt1 wtb1 rd1 rdb1 wb2 wt2 wtb2 rd2 rdb2
++ wb3 wt3 wtb3 rd3 rdb3 wb4 wt4 wtb4 rd4 rdb4 wb5 wt5 wtb5 rd5 rdb5 wb6 wt6 wtb6 rd6 rdb6
++ wb7 wt7 wtb7 rd7 rdb7 wb8 wt8 wtb8 rd8 rdb8 wb9 wt9 wtb9 rd9 rdb9 wb10 wt10 wtb10 rd10 rdb10
++ wb11 wt11 wtb11 rd11 rdb11 wb12 wt12 wtb12 rd12 rdb12 wb13 wt13 wtb13 rd13 rdb13
++ wb14 wt14 wtb14 rd14 rdb14 wb15 wt15 wtb15 rd15 rdb15 sca_array
+* in SLEEP every cell's plates float: the operating point starts them at the reference
+.ic v(xarr.t0)=1.1 v(xarr.b0)=1.1 v(xarr.t1)=1.1 v(xarr.b1)=1.1 v(xarr.t2)=1.1 v(xarr.b2)=1.1
++ v(xarr.t3)=1.1 v(xarr.b3)=1.1 v(xarr.t4)=1.1 v(xarr.b4)=1.1 v(xarr.t5)=1.1 v(xarr.b5)=1.1
++ v(xarr.t6)=1.1 v(xarr.b6)=1.1 v(xarr.t7)=1.1 v(xarr.b7)=1.1 v(xarr.t8)=1.1 v(xarr.b8)=1.1
++ v(xarr.t9)=1.1 v(xarr.b9)=1.1 v(xarr.t10)=1.1 v(xarr.b10)=1.1 v(xarr.t11)=1.1 v(xarr.b11)=1.1
++ v(xarr.t12)=1.1 v(xarr.b12)=1.1 v(xarr.t13)=1.1 v(xarr.b13)=1.1 v(xarr.t14)=1.1
++ v(xarr.b14)=1.1 v(xarr.t15)=1.1 v(xarr.b15)=1.1
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(clk) v(ro_rst) v(pd) v(pb) v(pt) v(g) v(phx) v(phr) v(pdh) v(vdd) v(vddl)
-+ v(xskew.clk_h) v(xskew.clk_hb) v(xskew.rst_h) v(xskew.rst_hb) v(xskew.pdh_b)
+save v(clk) v(ro_rst) v(pd) v(pb) v(pbb) v(pt) v(ptb) v(g) v(phx) v(phr) v(pdh) v(vdd) v(vddl)
++ v(wb0) v(wt0) v(wtb0) v(wt2) v(xskew.clk_h) v(xskew.clk_hb) v(xskew.pdh_b)
 tran 20p 200n
 
 let vh = vecmax(v(vdd)) / 2
@@ -57,32 +113,40 @@ let vlo = vecmax(v(vdd)) / 10
 let vin = vecmax(v(vddl)) / 2
 
 * sentinels: a failed measure leaves its old value
-let clk4 = -1
-let clk6 = -1
-let pbf4 = -1
-let pbf6 = -1
-let ptf4 = -1
-let ptf6 = -1
-let pbr4 = -1
-let pbr6 = -1
-let ptr4 = -1
-let ptr6 = -1
-let gr4 = -1
-let gf4 = -1
+let clk5 = -1
+let clk7 = -1
+let pbf5 = -1
+let pbf7 = -1
+let ptf5 = -1
+let ptf7 = -1
+let pbr5 = -1
+let pbr7 = -1
+let ptr5 = -1
+let ptr7 = -1
+let gr5 = -1
+let gf5 = -1
+let wbf5 = -1
+let wtf5 = -1
+let wtr5 = -1
 
-* phases after the 4th and 6th clock edges (80 ns and 130 ns)
-meas tran clk4 when v(clk)=$&vin rise=4 > /dev/null
-meas tran clk6 when v(clk)=$&vin rise=6 > /dev/null
-meas tran pbf4 when v(pb)=$&vh fall=1 from=79n > /dev/null
-meas tran pbf6 when v(pb)=$&vh fall=1 from=129n > /dev/null
-meas tran ptf4 when v(pt)=$&vh fall=1 from=79n > /dev/null
-meas tran ptf6 when v(pt)=$&vh fall=1 from=129n > /dev/null
-meas tran pbr4 when v(pb)=$&vh rise=1 from=pbf4 > /dev/null
-meas tran pbr6 when v(pb)=$&vh rise=1 from=pbf6 > /dev/null
-meas tran ptr4 when v(pt)=$&vh rise=1 from=ptf4 > /dev/null
-meas tran ptr6 when v(pt)=$&vh rise=1 from=ptf6 > /dev/null
-meas tran gr4 when v(g)=$&vh rise=1 from=79n > /dev/null
-meas tran gf4 when v(g)=$&vh fall=1 from=gr4 > /dev/null
+* phases after the 5th and 7th clock edges (105 ns and 155 ns). The top switch opens as ptb
+* rises (the cell control passes ptb to wtb, and wt follows wtb), so ptb is its phase
+meas tran clk5 when v(clk)=$&vin rise=5 > /dev/null
+meas tran clk7 when v(clk)=$&vin rise=7 > /dev/null
+meas tran pbf5 when v(pb)=$&vh fall=1 from=104n > /dev/null
+meas tran pbf7 when v(pb)=$&vh fall=1 from=154n > /dev/null
+meas tran ptf5 when v(ptb)=$&vh rise=1 from=104n > /dev/null
+meas tran ptf7 when v(ptb)=$&vh rise=1 from=154n > /dev/null
+meas tran pbr5 when v(pb)=$&vh rise=1 from=pbf5 > /dev/null
+meas tran pbr7 when v(pb)=$&vh rise=1 from=pbf7 > /dev/null
+meas tran ptr5 when v(ptb)=$&vh fall=1 from=ptf5 > /dev/null
+meas tran ptr7 when v(ptb)=$&vh fall=1 from=ptf7 > /dev/null
+meas tran gr5 when v(g)=$&vh rise=1 from=104n > /dev/null
+meas tran gf5 when v(g)=$&vh fall=1 from=gr5 > /dev/null
+* the written cell's own gates: bottom switch off, top switch off, and on again
+meas tran wbf5 when v(wb0)=$&vh fall=1 from=104n > /dev/null
+meas tran wtf5 when v(wt0)=$&vh fall=1 from=104n > /dev/null
+meas tran wtr5 when v(wt0)=$&vh rise=1 from=wtf5 > /dev/null
 
 * break-before-make, both low below 10 % of vdd, at the four changes of ro_rst
 let rx1 = -1
@@ -102,37 +166,26 @@ meas tran rx6 when v(phx)=$&vlo rise=1 from=135n > /dev/null
 meas tran rx7 when v(phx)=$&vlo fall=1 from=175n > /dev/null
 meas tran rx8 when v(phr)=$&vlo rise=1 from=175n > /dev/null
 
-* level shifters: input at vddl/2 to both shifted nodes at vdd/2, both edges
+* level shifters of clk and pd: input at vddl/2 to both shifted nodes at vdd/2, both edges.
+* The reset shifter is slow on purpose (its rising side is the break-before-make delay)
 let l1 = -1
 let l2 = -1
 let l3 = -1
 let l4 = -1
 let l5 = -1
 let l6 = -1
-let l7 = -1
-let l8 = -1
-let l9 = -1
-let l10 = -1
-let l11 = -1
-let l12 = -1
 let l13 = -1
 let l14 = -1
 let l15 = -1
 let l16 = -1
 let l17 = -1
 let l18 = -1
-meas tran l1 when v(clk)=$&vin rise=4 > /dev/null
+meas tran l1 when v(clk)=$&vin rise=5 > /dev/null
 meas tran l2 when v(xskew.clk_h)=$&vh rise=1 from=l1 > /dev/null
 meas tran l3 when v(xskew.clk_hb)=$&vh fall=1 from=l1 > /dev/null
-meas tran l4 when v(clk)=$&vin fall=4 > /dev/null
+meas tran l4 when v(clk)=$&vin fall=5 > /dev/null
 meas tran l5 when v(xskew.clk_h)=$&vh fall=1 from=l4 > /dev/null
 meas tran l6 when v(xskew.clk_hb)=$&vh rise=1 from=l4 > /dev/null
-meas tran l7 when v(ro_rst)=$&vin rise=2 > /dev/null
-meas tran l8 when v(xskew.rst_h)=$&vh rise=1 from=l7 > /dev/null
-meas tran l9 when v(xskew.rst_hb)=$&vh fall=1 from=l7 > /dev/null
-meas tran l10 when v(ro_rst)=$&vin fall=2 > /dev/null
-meas tran l11 when v(xskew.rst_h)=$&vh fall=1 from=l10 > /dev/null
-meas tran l12 when v(xskew.rst_hb)=$&vh rise=1 from=l10 > /dev/null
 meas tran l13 when v(pd)=$&vin fall=1 > /dev/null
 meas tran l14 when v(pdh)=$&vh fall=1 from=l13 > /dev/null
 meas tran l15 when v(xskew.pdh_b)=$&vh rise=1 from=l13 > /dev/null
@@ -140,59 +193,79 @@ meas tran l16 when v(pd)=$&vin rise=1 from=100n > /dev/null
 meas tran l17 when v(pdh)=$&vh rise=1 from=l16 > /dev/null
 meas tran l18 when v(xskew.pdh_b)=$&vh fall=1 from=l16 > /dev/null
 
-* SLEEP state: pb, pt and phr low and g high, before release and after re-entry
+* SLEEP state, before release and after re-entry: pb, pt and phr low, g high, and the written
+* cell's switches open
 let s1 = 1
 let s2 = 1
 let s3 = 1
 let s4 = -1
 let s5 = 1
 let s6 = -1
-meas tran s1 max v(pb) from=20n to=40n > /dev/null
-meas tran s2 max v(pt) from=20n to=40n > /dev/null
-meas tran s3 max v(phr) from=20n to=40n > /dev/null
-meas tran s4 min v(g) from=20n to=40n > /dev/null
+let s7 = 1
+let s8 = 1
+let s9 = -1
+meas tran s1 max v(pb) from=10n to=20n > /dev/null
+meas tran s2 max v(pt) from=10n to=20n > /dev/null
+meas tran s3 max v(phr) from=10n to=20n > /dev/null
+meas tran s4 min v(g) from=10n to=20n > /dev/null
 meas tran s5 max v(phr) from=196n to=200n > /dev/null
 meas tran s6 min v(g) from=196n to=200n > /dev/null
-let sleep_ok = (s1 lt vlo) & (s2 lt vlo) & (s3 lt vlo) & (s4 gt 2*vh - vlo) & (s5 lt vlo) & (s6 gt 2*vh - vlo)
+meas tran s7 max v(wb0) from=196n to=200n > /dev/null
+meas tran s8 max v(wt0) from=196n to=200n > /dev/null
+meas tran s9 min v(wtb0) from=196n to=200n > /dev/null
+* cell 2 open before its cycle, tracking in it, open after it; cell 0 open in that cycle
+let w1 = 1
+let w2 = -1
+let w3 = 1
+let w4 = 1
+meas tran w1 max v(wt2) from=110n to=128n > /dev/null
+meas tran w2 min v(wt2) from=137n to=153n > /dev/null
+meas tran w3 max v(wt2) from=161n to=180n > /dev/null
+meas tran w4 max v(wt0) from=137n to=153n > /dev/null
+let select_ok = (w1 lt vlo) & (w2 gt 2*vh - vlo) & (w3 lt vlo) & (w4 lt vlo)
 
-let ok_phase = (clk4 gt 79n) & (clk6 gt 129n) & (pbf4 gt clk4) & (pbf6 gt clk6) & (ptf4 gt pbf4) & (ptf6 gt pbf6)
-let ok_phase = ok_phase & (pbr4 gt pbf4) & (pbr6 gt pbf6) & (ptr4 gt ptf4) & (ptr6 gt ptf6) & (gr4 gt 79n) & (gf4 gt gr4)
+let sleep_ok = (s1 lt vlo) & (s2 lt vlo) & (s3 lt vlo) & (s4 gt 2*vh - vlo) & (s5 lt vlo) & (s6 gt 2*vh - vlo)
+let sleep_ok = sleep_ok & (s7 lt vlo) & (s8 lt vlo) & (s9 gt 2*vh - vlo)
+
+let ok_phase = (clk5 gt 104n) & (clk7 gt 154n) & (pbf5 gt clk5) & (pbf7 gt clk7) & (ptf5 gt pbf5) & (ptf7 gt pbf7)
+let ok_phase = ok_phase & (pbr5 gt pbf5) & (pbr7 gt pbf7) & (ptr5 gt ptf5) & (ptr7 gt ptf7) & (gr5 gt 104n) & (gf5 gt gr5)
+let ok_cell = (wbf5 gt 104n) & (wtf5 gt wbf5) & (wtr5 gt wtf5)
 let ok_bbm = (rx1 gt 55n) & (rx2 gt rx1) & (rx3 gt 95n) & (rx4 gt rx3) & (rx5 gt 135n) & (rx6 gt rx5) & (rx7 gt 175n) & (rx8 gt rx7)
-let ok_ls = (l1 gt 0) & (l4 gt 0) & (l7 gt 0) & (l10 gt 0) & (l13 gt 0) & (l16 gt 100n)
-let ok_ls = ok_ls & (l2 gt l1) & (l3 gt l1) & (l5 gt l4) & (l6 gt l4) & (l8 gt l7) & (l9 gt l7)
-let ok_ls = ok_ls & (l11 gt l10) & (l12 gt l10) & (l14 gt l13) & (l15 gt l13) & (l17 gt l16) & (l18 gt l16)
+let ok_ls = (l1 gt 0) & (l4 gt 0) & (l13 gt 0) & (l16 gt 100n)
+let ok_ls = ok_ls & (l2 gt l1) & (l3 gt l1) & (l5 gt l4) & (l6 gt l4)
+let ok_ls = ok_ls & (l14 gt l13) & (l15 gt l13) & (l17 gt l16) & (l18 gt l16)
 
 if ok_phase
   * t_d the later, t_skew and t_gap the farther from nominal (0.8 ns and 3.0 ns)
-  let td_a = pbf4 - clk4
-  let td_b = pbf6 - clk6
+  let td_a = pbf5 - clk5
+  let td_b = pbf7 - clk7
   let t_d_ns = td_a * 1e9
   if td_b gt td_a
     let t_d_ns = td_b * 1e9
   end
-  let sk_a = (ptf4 - pbf4) * 1e9
-  let sk_b = (ptf6 - pbf6) * 1e9
+  let sk_a = (ptf5 - pbf5) * 1e9
+  let sk_b = (ptf7 - pbf7) * 1e9
   let t_skew_ns = sk_a
   if abs(sk_b - 0.8) gt abs(sk_a - 0.8)
     let t_skew_ns = sk_b
   end
-  let t_gap_ns = (pbr4 - pbf4) * 1e9
-  let gap_b = (pbr6 - pbf6) * 1e9
+  let t_gap_ns = (pbr5 - pbf5) * 1e9
+  let gap_b = (pbr7 - pbf7) * 1e9
   if abs(gap_b - 3) gt abs(t_gap_ns - 3)
     let t_gap_ns = gap_b
   end
-  let gap_b = (ptr4 - ptf4) * 1e9
+  let gap_b = (ptr5 - ptf5) * 1e9
   if abs(gap_b - 3) gt abs(t_gap_ns - 3)
     let t_gap_ns = gap_b
   end
-  let gap_b = (ptr6 - ptf6) * 1e9
+  let gap_b = (ptr7 - ptf7) * 1e9
   if abs(gap_b - 3) gt abs(t_gap_ns - 3)
     let t_gap_ns = gap_b
   end
-  * g must rise after pt falls and fall before pb rises
-  let g_margin_ns = (gr4 - ptf4) * 1e9
-  if (pbr4 - gf4) lt (gr4 - ptf4)
-    let g_margin_ns = (pbr4 - gf4) * 1e9
+  * g must rise after the top switch opens and fall before pb rises
+  let g_margin_ns = (gr5 - ptf5) * 1e9
+  if (pbr5 - gf5) lt (gr5 - ptf5)
+    let g_margin_ns = (pbr5 - gf5) * 1e9
   end
   echo "t_d_ns = $&t_d_ns"
   echo "t_skew_ns = $&t_skew_ns"
@@ -200,6 +273,17 @@ if ok_phase
   echo "g_margin_ns = $&g_margin_ns"
 else
   echo "skew_timing: a phase measure failed; no phase figures"
+end
+
+if ok_cell
+  * at the written cell: its top switch opens after its bottom switch, and closes within 0.6 ns
+  * of ptb falling
+  let cell_skew_ns = (wtf5 - wbf5) * 1e9
+  let wt_lag_ns = (wtr5 - ptr5) * 1e9
+  echo "cell_skew_ns = $&cell_skew_ns"
+  echo "wt_lag_ns = $&wt_lag_ns"
+else
+  echo "skew_timing: a cell gate measure failed; no cell figures"
 end
 
 if ok_bbm
@@ -216,19 +300,15 @@ else
 end
 
 if ok_ls
-  let dl = vector(12)
+  let dl = vector(8)
   let dl[0] = l2 - l1
   let dl[1] = l3 - l1
   let dl[2] = l5 - l4
   let dl[3] = l6 - l4
-  let dl[4] = l8 - l7
-  let dl[5] = l9 - l7
-  let dl[6] = l11 - l10
-  let dl[7] = l12 - l10
-  let dl[8] = l14 - l13
-  let dl[9] = l15 - l13
-  let dl[10] = l17 - l16
-  let dl[11] = l18 - l16
+  let dl[4] = l14 - l13
+  let dl[5] = l15 - l13
+  let dl[6] = l17 - l16
+  let dl[7] = l18 - l16
   let ls_ns = vecmax(dl) * 1e9
   echo "ls_ns = $&ls_ns"
 else
@@ -237,5 +317,7 @@ end
 
 let sleep_ok = sleep_ok * 1
 echo "sleep_ok = $&sleep_ok"
+let select_ok = select_ok * 1
+echo "select_ok = $&select_ok"
 .endc
 .end
