@@ -72,7 +72,7 @@ Cref vref vss 10p
 * read nets biased at the reference through 10 kohm: no readout here
 Rrout vref rout 10k
 Rrinv vref rinv 10k
-Xctl wsel rsel pb pbb pt ptb g gb phr phrb wb0 wt0 wtb0 rd0 rdb0 vdd vddl vss sca_cellctl
+Xctl wsel rsel pb pbb pt ptb g phr phrb wb0 wt0 wtb0 rd0 rdb0 vdd vddl vss sca_cellctl
 Xarr wbus vref rout rinv vdd vss wb0 wt0 wtb0 rd0 rdb0
 + woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd
 + woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd

@@ -49,8 +49,8 @@ Xbias pdh ib_buf ib_ro ib_skew vdd 0 sca_bias
 * the buffer's diode-connected input on the bias
 Xload_buf ib_buf ib_buf vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 
-Xskew clk ro_rst pd ib_skew pb pbb pt ptb g gb phx phxb phr phrb pdh vdd vddl 0 sca_skew
-Xctl wsel rsel pb pbb pt ptb g gb phr phrb wb wt wtb rd rdb vdd vddl 0 sca_cellctl
+Xskew clk ro_rst pd ib_skew pb pbb pt ptb g phx phxb phr phrb pdh vdd vddl 0 sca_skew
+Xctl wsel rsel pb pbb pt ptb g phr phrb wb wt wtb rd rdb vdd vddl 0 sca_cellctl
 
 * phase lines along the 16 cell controls (estimate, as in the channel)
 Cpb pb 0 60f
@@ -58,7 +58,6 @@ Cpbb pbb 0 60f
 Cpt pt 0 60f
 Cptb ptb 0 60f
 Cg g 0 60f
-Cgb gb 0 60f
 Cphr phr 0 60f
 Cphrb phrb 0 60f
 * the other fifteen cell controls on the phase lines: 15 x 6 fF

@@ -96,7 +96,7 @@ cr15 rsel15 vss 15f
 xbias pdh ib_buf ib_ro ib_skew vdd vss sca_bias
 * both amplifiers close their feedback at the top: wfb at the bus, rfb at the output
 xbuf vin wbus wbus ib_buf pdh vdd vss sca_buffer
-xskew clk_b ro_rst_b pd_b ib_skew pb pbb pt ptb g gb phx phxb phr phrb pdh vdd vddl vss sca_skew
+xskew clk_b ro_rst_b pd_b ib_skew pb pbb pt ptb g phx phxb phr phrb pdh vdd vddl vss sca_skew
 xro rinv vout vout vrefr phx phxb ib_ro pdh vdd vss sca_readout
 
 * phase lines along the 16 cell controls, about 400 um each (estimate)
@@ -105,7 +105,6 @@ cpbb pbb vss 60f
 cpt pt vss 60f
 cptb ptb vss 60f
 cg g vss 60f
-cgb gb vss 60f
 cphr phr vss 60f
 cphrb phrb vss 60f
 
@@ -117,22 +116,22 @@ xcref3 vref vss cap_cmim w=40.8u l=40.8u
 
 * cell controls
 
-xcc0 wsel0 rsel0 pb pbb pt ptb g gb phr phrb wb0 wt0 wtb0 rd0 rdb0 vdd vddl vss sca_cellctl
-xcc1 wsel1 rsel1 pb pbb pt ptb g gb phr phrb wb1 wt1 wtb1 rd1 rdb1 vdd vddl vss sca_cellctl
-xcc2 wsel2 rsel2 pb pbb pt ptb g gb phr phrb wb2 wt2 wtb2 rd2 rdb2 vdd vddl vss sca_cellctl
-xcc3 wsel3 rsel3 pb pbb pt ptb g gb phr phrb wb3 wt3 wtb3 rd3 rdb3 vdd vddl vss sca_cellctl
-xcc4 wsel4 rsel4 pb pbb pt ptb g gb phr phrb wb4 wt4 wtb4 rd4 rdb4 vdd vddl vss sca_cellctl
-xcc5 wsel5 rsel5 pb pbb pt ptb g gb phr phrb wb5 wt5 wtb5 rd5 rdb5 vdd vddl vss sca_cellctl
-xcc6 wsel6 rsel6 pb pbb pt ptb g gb phr phrb wb6 wt6 wtb6 rd6 rdb6 vdd vddl vss sca_cellctl
-xcc7 wsel7 rsel7 pb pbb pt ptb g gb phr phrb wb7 wt7 wtb7 rd7 rdb7 vdd vddl vss sca_cellctl
-xcc8 wsel8 rsel8 pb pbb pt ptb g gb phr phrb wb8 wt8 wtb8 rd8 rdb8 vdd vddl vss sca_cellctl
-xcc9 wsel9 rsel9 pb pbb pt ptb g gb phr phrb wb9 wt9 wtb9 rd9 rdb9 vdd vddl vss sca_cellctl
-xcc10 wsel10 rsel10 pb pbb pt ptb g gb phr phrb wb10 wt10 wtb10 rd10 rdb10 vdd vddl vss sca_cellctl
-xcc11 wsel11 rsel11 pb pbb pt ptb g gb phr phrb wb11 wt11 wtb11 rd11 rdb11 vdd vddl vss sca_cellctl
-xcc12 wsel12 rsel12 pb pbb pt ptb g gb phr phrb wb12 wt12 wtb12 rd12 rdb12 vdd vddl vss sca_cellctl
-xcc13 wsel13 rsel13 pb pbb pt ptb g gb phr phrb wb13 wt13 wtb13 rd13 rdb13 vdd vddl vss sca_cellctl
-xcc14 wsel14 rsel14 pb pbb pt ptb g gb phr phrb wb14 wt14 wtb14 rd14 rdb14 vdd vddl vss sca_cellctl
-xcc15 wsel15 rsel15 pb pbb pt ptb g gb phr phrb wb15 wt15 wtb15 rd15 rdb15 vdd vddl vss sca_cellctl
+xcc0 wsel0 rsel0 pb pbb pt ptb g phr phrb wb0 wt0 wtb0 rd0 rdb0 vdd vddl vss sca_cellctl
+xcc1 wsel1 rsel1 pb pbb pt ptb g phr phrb wb1 wt1 wtb1 rd1 rdb1 vdd vddl vss sca_cellctl
+xcc2 wsel2 rsel2 pb pbb pt ptb g phr phrb wb2 wt2 wtb2 rd2 rdb2 vdd vddl vss sca_cellctl
+xcc3 wsel3 rsel3 pb pbb pt ptb g phr phrb wb3 wt3 wtb3 rd3 rdb3 vdd vddl vss sca_cellctl
+xcc4 wsel4 rsel4 pb pbb pt ptb g phr phrb wb4 wt4 wtb4 rd4 rdb4 vdd vddl vss sca_cellctl
+xcc5 wsel5 rsel5 pb pbb pt ptb g phr phrb wb5 wt5 wtb5 rd5 rdb5 vdd vddl vss sca_cellctl
+xcc6 wsel6 rsel6 pb pbb pt ptb g phr phrb wb6 wt6 wtb6 rd6 rdb6 vdd vddl vss sca_cellctl
+xcc7 wsel7 rsel7 pb pbb pt ptb g phr phrb wb7 wt7 wtb7 rd7 rdb7 vdd vddl vss sca_cellctl
+xcc8 wsel8 rsel8 pb pbb pt ptb g phr phrb wb8 wt8 wtb8 rd8 rdb8 vdd vddl vss sca_cellctl
+xcc9 wsel9 rsel9 pb pbb pt ptb g phr phrb wb9 wt9 wtb9 rd9 rdb9 vdd vddl vss sca_cellctl
+xcc10 wsel10 rsel10 pb pbb pt ptb g phr phrb wb10 wt10 wtb10 rd10 rdb10 vdd vddl vss sca_cellctl
+xcc11 wsel11 rsel11 pb pbb pt ptb g phr phrb wb11 wt11 wtb11 rd11 rdb11 vdd vddl vss sca_cellctl
+xcc12 wsel12 rsel12 pb pbb pt ptb g phr phrb wb12 wt12 wtb12 rd12 rdb12 vdd vddl vss sca_cellctl
+xcc13 wsel13 rsel13 pb pbb pt ptb g phr phrb wb13 wt13 wtb13 rd13 rdb13 vdd vddl vss sca_cellctl
+xcc14 wsel14 rsel14 pb pbb pt ptb g phr phrb wb14 wt14 wtb14 rd14 rdb14 vdd vddl vss sca_cellctl
+xcc15 wsel15 rsel15 pb pbb pt ptb g phr phrb wb15 wt15 wtb15 rd15 rdb15 vdd vddl vss sca_cellctl
 
 * the 16 cells
 xarr wbus vref vout rinv vdd vss

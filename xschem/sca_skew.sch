@@ -11,12 +11,23 @@ T {clock level shifter} -40 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MCS l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=clk_hb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=clk_gs}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {wide: overpowers the weak pMOS from 1.08 V at sf} -40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MCGS l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 110 0 1 {name=lcg1 lab=clk_gs}
+C {lab_pin.sym} -20 140 0 0 {name=lcg2 lab=pdh_b}
+C {lab_pin.sym} 20 170 0 1 {name=lcg3 lab=vss}
+C {lab_pin.sym} 20 140 0 1 {name=lcg4 lab=vss}
+T {SLEEP stops the clock here, so nothing at vdd switches while asleep} -40 185 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MCR l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=clk_h}
+C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=clk_gr}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=vddl}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -140 0 0 {name=MCGR l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -170 0 1 {name=lcg5 lab=clk_h}
+C {lab_pin.sym} 400 -140 0 0 {name=lcg6 lab=pdh_b}
+C {lab_pin.sym} 440 -110 0 1 {name=lcg7 lab=clk_gr}
+C {lab_pin.sym} 440 -140 0 1 {name=lcg8 lab=vss}
 C {lab_pin.sym} 440 30 0 1 {name=l7 lab=clk}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
 T {common gate: pulls clk_h down while clk is low} 380 45 0 0 0.2 0.2 {}
