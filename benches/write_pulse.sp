@@ -79,7 +79,8 @@ Xarr wbus vref rout rinv vdd vss wb0 wt0 wtb0 rd0 rdb0
 + sca_array
 
 * The project's reltol of 2e-3 leaves about 1 mV of step-control error on a held sample of a
-* fast pulse (the peak sample reads -3.5 mV there and -2.6 mV at 1e-4, trap or gear alike)
+* fast pulse (with a 0.84 mA buffer the peak sample read -3.5 mV there, -2.6 mV at 1e-4 with
+* trap or gear alike)
 .options reltol=1e-4
 .control
 set num_threads=1

@@ -14,19 +14,19 @@ C {lab_pin.sym} -20 -300 0 0 {name=p2 lab=ib}
 C {lab_pin.sym} 20 -270 0 0 {name=p3 lab=ib}
 C {lab_pin.sym} 20 -300 0 0 {name=p4 lab=vdd}
 T {bias diode: sca_bias sinks 10 uA here; in SLEEP MPU lifts ib to vdd} 40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M5 l=0.5u w=160u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M5 l=0.5u w=256u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=p5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=p6 lab=ib}
 C {lab_pin.sym} 420 -270 0 0 {name=p7 lab=tail}
 C {lab_pin.sym} 420 -300 0 0 {name=p8 lab=vdd}
-T {tail 40x MB (0.40 mA tt): pair gm for about 80 MHz into Cc} 440 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.7u w=400u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail 64x MB (0.64 mA tt): slew I/Cc 0.23 V/ns, twice the shaper's leading edge; 40x slewed through the peak at ss} 440 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.7u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=p9 lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=p10 lab=wfb}
 C {lab_pin.sym} 220 30 0 0 {name=p11 lab=mirror}
 C {lab_pin.sym} 220 0 0 0 {name=p12 lab=tail}
-T {(-) input; weak inversion for gm/Id; well on tail for headroom at 1.6 V in} 240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M2 l=0.7u w=400u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {(-) input; 200u: near moderate inversion, so tail current buys slew more than GBW; well on tail for headroom at 1.6 V in} 240 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M2 l=0.7u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=p13 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=p14 lab=vin}
 C {lab_pin.sym} 620 30 0 0 {name=p15 lab=stage1}
@@ -44,30 +44,30 @@ C {lab_pin.sym} 580 300 0 0 {name=p22 lab=mirror}
 C {lab_pin.sym} 620 330 0 0 {name=p23 lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=p24 lab=vss}
 T {mirror output} 640 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M6 l=0.45u w=44u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M6 l=0.45u w=60u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=p25 lab=wbus}
 C {lab_pin.sym} 980 300 0 0 {name=p26 lab=stage1}
 C {lab_pin.sym} 1020 330 0 0 {name=p27 lab=vss}
 C {lab_pin.sym} 1020 300 0 0 {name=p28 lab=vss}
-T {second stage, 0.4 mA: min L for least Cgs on stage1 (PM); W puts stage1 near mirror} 1040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=M7 l=0.5u w=160u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {second stage, 0.56 mA: min L for least Cgs on stage1 (PM); W puts stage1 near mirror} 1040 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=M7 l=0.5u w=224u ng=56 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=p29 lab=vdd}
 C {lab_pin.sym} 980 -300 0 0 {name=p30 lab=pgate}
 C {lab_pin.sym} 1020 -270 0 0 {name=p31 lab=wbus}
 C {lab_pin.sym} 1020 -300 0 0 {name=p32 lab=vdd}
-T {pull-up 40x MB (0.4 mA tt) for the 0.67 pF bus and the cell; class-AB through Cb} 1040 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+T {pull-up 56x MB (0.56 mA tt): second pole for PM at the higher GBW; class-AB through Cb} 1040 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=43.2e-6 l=43.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=p33 lab=comp}
 C {lab_pin.sym} 800 130 0 0 {name=p34 lab=stage1}
-T {Miller 4.0 pF: GBW 68-99 MHz, PM 64-81 deg with bus and cell; kept for kT/Cc noise} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller 2.8 pF: GBW 96-129 MHz, PM 63-79 deg with bus and cell; less raises the noise past 190 uV at ff} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 0 {name=p35 lab=wbus}
 C {lab_pin.sym} 800 -70 0 0 {name=p36 lab=comp}
-T {about 0.43 kOhm, near 1/gm2 of the smaller output stage; its noise goes as kT Rz gm2/CL} 840 -150 0 0 0.2 0.2 {}
+T {about 0.3 kOhm, near 1/gm2 of the smaller output stage; its noise goes as kT Rz gm2/CL} 840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cb model=cap_cmim w=20.2e-6 l=20.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=p37 lab=pgate}
 C {lab_pin.sym} 1400 30 0 0 {name=p38 lab=stage1}
-T {0.6 pF, scaled with M7, so most of the stage1 swing reaches pgate} 1440 -50 0 0 0.2 0.2 {}
+T {0.6 pF: most of the stage1 swing reaches pgate; 0.84 pF (scaled with M7) took the bus 0.61 us to wake at ss} 1440 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=Rb w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -330 0 0 {name=p39 lab=ib}
 C {lab_pin.sym} 1400 -270 0 0 {name=p40 lab=pgate}
