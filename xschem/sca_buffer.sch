@@ -59,7 +59,7 @@ T {pull-up 56x MB (0.56 mA tt): second pole for PM at the higher GBW; class-AB t
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=43.2e-6 l=43.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=p33 lab=comp}
 C {lab_pin.sym} 800 130 0 0 {name=p34 lab=stage1}
-T {Miller 2.8 pF: GBW 96-129 MHz, PM 63-79 deg with bus and cell; less raises the noise past 190 uV at ff} 840 50 0 0 0.2 0.2 {}
+T {Miller 2.8 pF: GBW 96-129 MHz, PM 63-79 deg with bus and cell; less would take the noise at ff (194 uV) past 200} 840 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 0 {name=p35 lab=wbus}
 C {lab_pin.sym} 800 -70 0 0 {name=p36 lab=comp}
