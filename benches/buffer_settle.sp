@@ -36,8 +36,6 @@ Vptb ptb 0 pwl(0 0 1.8n 0 2.1n {vdd} 23.8n {vdd} 24.1n 0 45.8n 0 46.1n {vdd} 48.
 + 49.1n 0 70.8n 0 71.1n {vdd} 73.8n {vdd} 74.1n 0 95.8n 0 96.1n {vdd} 98.8n {vdd} 99.1n 0)
 Vg g 0 pwl(0 {vdd} 22.7n {vdd} 23n 0 46.1n 0 46.4n {vdd} 47.7n {vdd} 48n 0 71.1n 0
 + 71.4n {vdd} 72.7n {vdd} 73n 0 96.1n 0 96.4n {vdd} 97.7n {vdd} 98n 0)
-Vgb gb 0 pwl(0 0 22.7n 0 23n {vdd} 46.1n {vdd} 46.4n 0 47.7n 0 48n {vdd} 71.1n {vdd} 71.4n 0
-+ 72.7n 0 73n {vdd} 96.1n {vdd} 96.4n 0 97.7n 0 98n {vdd})
 Vphr phr 0 0
 Vphrb phrb 0 {vdd}
 
@@ -58,7 +56,7 @@ Vs2 s2 0 1.6
 Vs3 s3 0 pwl(0 1.6 55n 1.6 55.3n 0.6)
 Vs4 s4 0 0.6
 
-.subckt wpath s wbus wt0 ib_ro ib_skew wsel rsel pb pbb pt ptb g gb phr phrb woff wtoff
+.subckt wpath s wbus wt0 ib_ro ib_skew wsel rsel pb pbb pt ptb g phr phrb woff wtoff
 + wtboff pd vdd vddl vss
 Rs s vin 1k
 * the buffer's supply through its own 0 V source, for its current
@@ -87,13 +85,13 @@ Xarr wbus vref rout rinv vdd vss wb0 wt0 wtb0 rd0 rdb0
 Xd ib ib vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 .ends ibload
 
-Xp1 s1 wbus1 wt1 ir1 is1 wsel rsel pb pbb pt ptb g gb phr phrb woff wtoff wtboff pd
+Xp1 s1 wbus1 wt1 ir1 is1 wsel rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
 + vdd vddl vss wpath
-Xp2 s2 wbus2 wt2 ir2 is2 wsel rsel pb pbb pt ptb g gb phr phrb woff wtoff wtboff pd
+Xp2 s2 wbus2 wt2 ir2 is2 wsel rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
 + vdd vddl vss wpath
-Xp3 s3 wbus3 wt3 ir3 is3 wsel rsel pb pbb pt ptb g gb phr phrb woff wtoff wtboff pd
+Xp3 s3 wbus3 wt3 ir3 is3 wsel rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
 + vdd vddl vss wpath
-Xp4 s4 wbus4 wt4 ir4 is4 wsel rsel pb pbb pt ptb g gb phr phrb woff wtoff wtboff pd
+Xp4 s4 wbus4 wt4 ir4 is4 wsel rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
 + vdd vddl vss wpath
 Xlr1 ir1 vdd ibload
 Xls1 is1 vdd ibload

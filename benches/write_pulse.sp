@@ -31,7 +31,6 @@ Vpbb pbb 0 pulse(0 {vdd} 20n 0.3n 0.3n 2.7n 25n)
 Vpt pt 0 pulse({vdd} 0 20.8n 0.3n 0.3n 2.7n 25n)
 Vptb ptb 0 pulse(0 {vdd} 20.8n 0.3n 0.3n 2.7n 25n)
 Vg g 0 pulse({vdd} 0 22.7n 0.3n 0.3n 23.1n 25n)
-Vgb gb 0 pulse(0 {vdd} 22.7n 0.3n 0.3n 23.1n 25n)
 Vphr phr 0 0
 Vphrb phrb 0 {vdd}
 
@@ -69,7 +68,7 @@ Cref vref vss 10p
 * read nets biased at the reference through 10 kohm: no readout here
 Rrout vref rout 10k
 Rrinv vref rinv 10k
-Xctl wsel rsel pb pbb pt ptb g gb phr phrb wb0 wt0 wtb0 rd0 rdb0 vdd vddl vss sca_cellctl
+Xctl wsel rsel pb pbb pt ptb g phr phrb wb0 wt0 wtb0 rd0 rdb0 vdd vddl vss sca_cellctl
 Xarr wbus vref rout rinv vdd vss wb0 wt0 wtb0 rd0 rdb0
 + woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd
 + woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd

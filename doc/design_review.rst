@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before design work, each time by reviewers who had no part in it and
 saw only the requirements and the plan. The first round produced findings F1 to F8, the second
-cases R1 to R6. Each row gives the failing case, its severity, the fix (or why there is none), the
+cases R1 to R6; a review of the first channel on transistors gave R7 to R11. Each row gives the failing case, its severity, the fix (or why there is none), the
 test or run that covers it, and its status in this tree. "Logic unit bench" is
 ``tb/sca_ctrl_tb.sv`` (``make ctrl-unit``, row ``ctrl_unit_failures``); "channel bench" is
 ``benches/channel.sp`` with ``measure/channel.py``.
@@ -113,8 +113,8 @@ test or run that covers it, and its status in this tree. "Logic unit bench" is
      - medium
      - ro_rst is on whenever no cell is being read, SLEEP and waits for rd_en included.
      - Logic unit bench: the readout is never out of reset with no cell selected. A read starting
-       with vout at each rail is not built yet (pending).
-     - Fixed in the logic; the rail-start read is pending.
+       with vout at each rail is the rail_start deck (R10).
+     - Fixed in the logic; the rail-start read is not met (R10).
    * - R6
      - With N_READY = 80 the first usable samples are written after 2 µs, and the wake bench
        measures another setting.
@@ -123,3 +123,50 @@ test or run that covers it, and its status in this tree. "Logic unit bench" is
      - Wake bench: t_ship_us ≤ 2 µs, and the pedestal settled within 1 mV before the first of
        those samples (rows wake_shipped, wake_shipped_settled).
      - Fixed; see the wake rows.
+   * - R7
+     - The write-top gate of 100/200 µm makes the write bus 1.85 pF; the buffer needs 1.58 mA, RUN
+       power is 8.25 mW against 8, and the ss channel matches to 8.44 mV against 5.
+     - high
+     - The write-top pMOS's well is switched to T while the gate is on and to vdd while it is off,
+       so the pair shrinks to 16/56 µm (23 fF a cell, a 0.67 pF bus) and holds R_top flat within
+       20.1 Ω; the bottom switch is 20 µm so R_top + R_bot stays at most 284 Ω. The buffer was then
+       sized for slew on shaper pulses, 1.27 mA at tt.
+     - cell_rw (write_switch_flatness) and buffer_loop at every corner; write_pulse (a 1.0 V shaper
+       pulse on the write path alone); the channel's function and power_run rows. Planted fault
+       write_well_at_vdd (the pMOS body left at vdd) fails write_switch_flatness.
+     - See the README's results.
+   * - R8
+     - SLEEP draws 925 µA: the amplifiers have no power-down, and the figure is taken 60 to 90 ns
+       into SLEEP.
+     - medium
+     - Each amplifier takes pdh: tails, mirrors and output devices off, every node at a defined
+       level; the readout shorts its class-AB resistor for 100 ns after waking. The phase generator
+       stops the clock in SLEEP. The wake deck now sleeps 1.1 µs and takes SLEEP current over its
+       last 0.1 µs.
+     - buffer_sleep and readout_sleep (rows buffer_sleep_current, buffer_wake,
+       readout_sleep_current, readout_wake) at every corner; wake.sleep_ua and the wake row.
+     - The wake deck at tt reads 1.06 µA; see the README's results for every corner.
+   * - R9
+     - One pending row ``turnstile:spec`` holds every row open, so a met row can regress without
+       failing CI.
+     - medium
+     - signoff/pending lists one exact row for each figure still unmet, with its best figure.
+     - CI's signoff run.
+     - Done.
+   * - R10
+     - The read that starts with vout at a rail (R5) has no deck.
+     - medium
+     - benches/rail_start.sp reads a held cell with the real readout, phase generator and cell
+       control from vout at vdd, at vss and at the reset level (row rail_start_read).
+     - rail_start at every corner.
+     - Not met: from vdd the read is volts off, from vss 0.24 to 6.2 mV off (docs/failures.md).
+       Listed in signoff/pending.
+   * - R11
+     - A channel deck costs about 9.5 CPU minutes a simulated µs; CI took 6,339 of 7,200 s on 8
+       cores and would not finish on 2.
+     - high
+     - Profiled with ``rusage all``; solver settings tried and kept; the phase generator cut from
+       78 to 60 MOS. A 23 MOS cell control was built and withdrawn (docs/failures.md). Every bench
+       prints its analysis time and CI prints the sum.
+     - .ci/run's CPU lines.
+     - Not met: see the README's CPU section.

@@ -56,6 +56,18 @@ copies of the tt channel deck run by hand with ngspice, as each entry says.
   vss the read is 0.24–6.2 mV off, because Cb relaxes over about 260 ns and the first stage's low
   gain lets stage1's level reach the output. Next steps: a pgate bias stiff both ways and apart
   from ib, more first-stage gain, a slew boost on large errors, or a longer reset from the logic.
+- **The 0.84 mA buffer slewed through the pulse peak at ss.** Its first stage slewed at about
+  57 mV/ns against the 1.0 V shaper pulse's 124 mV/ns at its start, and the peak sample read
+  30 mV low in write_pulse at ss (tt −2.6 mV). Fix: a 0.64 mA tail on a 2.8 pF Miller capacitor
+  with a 200 µm input pair, about 0.23 V/ns at tt; the peak error is −2.9 to +0.7 mV over the five
+  corners with the buffer at 1.27 mA at tt (write_pulse, buffer_loop, noise, signoff sim at each
+  corner).
+- **A larger Cb slowed the buffer's wake-up.** Scaling Cb with the pull-up to 0.84 pF stretched the
+  recovery after power-down to 0.61 µs at ss. Fix: Cb kept at 0.6 pF, 0.49 µs.
+- **The simulator's tolerance inflates fast-pulse errors.** At reltol 2e-3 with trapezoidal steps
+  the held samples of write_pulse carry about 1 mV of step-control error (peak −3.5 against
+  −2.6 mV at 1e-4, where trapezoidal and gear agree). write_pulse runs at 1e-4; the channel decks
+  keep 2e-3 for CPU time, so part of their match figure is this error.
 
 ## Noise bench
 - **Per-device noise totals are wrong for the kit's OSDI models** (Rz showed 720 µV of a 152 µV
@@ -75,6 +87,17 @@ copies of the tt channel deck run by hand with ngspice, as each entry says.
   0.24 ns or more.
 - **Break-before-make of 0.62 ns at tt.** The phx pull-up starved at 1× ib started rising while phr
   was still falling. Fix: starved at 0.4× ib, 1.44 ns or more at every corner.
+- **A shared resistor in the reset level shifter made phr rise 11 ns late at sf,** the falling side
+  draining the node the rising side charged. Fix: one rhigh resistor a side; break-before-make
+  3.24 ns at sf.
+- **A MIM capacitor for the gap ramp spread t_gap to 2.69–3.47 ns,** because rppd and MIM both go
+  high at ss and low at ff. Fix: a 6×6 µm MOS gate capacitor, 2.92–3.15 ns.
+- **pb's gap was 0.2 ns longer than ptb's** when g was passed from pbb, whose falling edge alone
+  carried the g line. Fix: g = NOR(pb_pre, pt) with 24 µm pull-downs, 0.26 ns of margin or more.
+- **SLEEP drew 32 µA from vdd** (wake deck at tt, vdd 32.0 µA and vddl 1.7 µA, 1.04 to 1.14 µs
+  into SLEEP) once both amplifiers were powered down: the running clock still swung the phase
+  generator, its gap capacitor above all. Fix: two nMOS gated by pd stop the clock's level
+  shifter in SLEEP; the wake deck at tt then reads 1.06 µA.
 
 ## sca_array, sca_cellctl
 - **No operating point at −30 °C (cell bench).** In SLEEP every cell's plates float on fA of leakage, and gmin
@@ -97,6 +120,20 @@ copies of the tt channel deck run by hand with ngspice, as each entry says.
 - **R_top + R_bot 332 Ω at fs with the small top switch,** the 14 µm bottom switch alone being
   219 Ω there. Fix: bottom switch 20 µm (153 Ω at fs, 284 Ω in all). It adds about 1.5 mV of
   signal-independent pedestal per µm.
+- **A cell control of 23 MOS gave a signal-dependent pedestal in the channel.** Pass-gate write
+  gates (wtb passed from ptb, wb passed from pb), common-gate level shifters and a phase generator
+  of 56 MOS held every block row at all five corners, but the tt channel run read −2.4 mV per volt
+  of input (+1.5 mV at 0.6 V, −0.9 mV at 1.6 V) and matched to 6.44 mV instead of 4.02 mV,
+  missing the 5 mV row. On cell_rw copies at three bus levels the held V(T)−V(B) moved 4.0 mV over
+  1 V against 1.4 mV with the 36 MOS control. The cause was not found in the time. Fix for now:
+  the 36 MOS cell control is kept (its unused gb port dropped) under the new phase generator,
+  which matched to 3.81 mV at tt; the smaller control stays in the history (commit 07a1751).
+- **In the smaller control, the held value depended on the level when the top pMOS opened last**
+  (9.6 mV between 0.6 and 1.6 V): at 0.6 V the pMOS is already off, so T's jump depends on level.
+  Fix there: wtb from ptb and wt inverted from it, so the nMOS opens last (1.25 mV).
+- **Deselected latches came up selected at sf** in the phase-generator bench's operating point,
+  with 8 µm common-gate pull-downs and 2 µm feet at a 1.08 V gate. Fix: 10 µm pull-downs, 4 µm
+  feet, and 50 Ω select sources in the bench.
 
 ## Channel decks
 - **A channel run took over two hours of CPU.** About 850 PSP devices, and with gear steps at
@@ -112,3 +149,13 @@ copies of the tt channel deck run by hand with ngspice, as each entry says.
   gmin and source stepping still failed at −30 °C in the pedestal deck (every mismatch sample at
   ss) and the channel deck at sf. Fix: `rshunt=1e12` in the simulator options, a 1 TΩ path from
   every node; the operating point then converges at both corners.
+- **Channel decks still cost about 5 CPU minutes a simulated µs.** `rusage all` on the first
+  700 ns of the tt channel deck (tree of commit ffbc7ca, ngspice alone on the machine): 6,050
+  accepted and 2,221 rejected time points, 30,887 Newton iterations, 5,989 equations; 192 s of
+  analysis, of which 140 s loading devices, 31 s factoring and 8 s solving. The points gather in
+  the 6 ns after each rising edge (about 130 a cycle: the sampling sequence, the next cell
+  joining the bus) and the 4 ns after each falling edge (about 65: the logic's outputs and the
+  select shifters). On the first 450 ns, one run each: trtol 20, bypass and itl4 30 changed no
+  step count; abstol 1e-9 with vntol 10 µV saved 1 %; gear at 2e-3 took 26 % longer; gear at
+  1e-4 took 3.1 times as long, and the held values of trapezoidal steps at 2e-3 stayed within
+  0.09–0.24 mV of it. So the levers are devices and simulated time, not solver settings.
