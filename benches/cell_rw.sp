@@ -169,5 +169,7 @@ if (vheld > -100) & (vtrack > -100)
   let inj = 1000*(vheld - vtrack)
   echo "inj_mv = $&inj"
 end
+* analysis time for the CPU sum that CI prints
+rusage time
 .endc
 .end

@@ -319,5 +319,7 @@ let sleep_ok = sleep_ok * 1
 echo "sleep_ok = $&sleep_ok"
 let select_ok = select_ok * 1
 echo "select_ok = $&select_ok"
+* analysis time for the CPU sum that CI prints
+rusage time
 .endc
 .end

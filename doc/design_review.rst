@@ -166,7 +166,7 @@ test or run that covers it, and its status in this tree. "Logic unit bench" is
        cores and would not finish on 2.
      - high
      - Profiled with ``rusage all``; solver settings tried and kept; the phase generator cut from
-       78 to 60 MOS. A 23 MOS cell control was built and withdrawn (docs/failures.md). Every bench
+       78 to 58 MOS. A 23 MOS cell control was built and withdrawn (docs/failures.md). Every bench
        prints its analysis time and CI prints the sum.
      - .ci/run's CPU lines.
      - Not met: see the README's CPU section.

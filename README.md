@@ -20,59 +20,66 @@ line, so the charge it keeps does not depend on the signal. The channel has SLEE
 
 ## Results
 
-Figures of the schematic (no layout is extracted yet) at the typical corner, from `signoff sim
-signoff/turnstile.toml BENCH --corner tt` on the tree of commit cbe3d96 (22 Dec 2026), one run
-per bench; the pedestal row is the worst of its three fixed-seed mismatch samples, droop is at
-85 °C. No row has been judged at ss, ff, sf or fs yet: `signoff/pending` lists them as open.
-Logic rows come from the RTL.
+Every row at every corner, from the `signoff run` of `.ci/run` on a clean clone of commit
+eb1fc5e (22 Dec 2026, 3,943 s of wall time on 8 cores), schematic throughout: no layout is extracted yet. A row with mismatch samples
+shows the worst of its three fixed-seed samples; droop is at 85 °C at every corner. The status is
+signoff's own; rows not met are listed in `signoff/pending` with their reasons. The table is made
+by `measure/results_table.py` from that run's `spec/values.csv` and `spec/table.md`.
 
-| row | limit | figure at tt | unit | status |
-|---|---|---|---|---|
-| channel writes a 40 MHz pulse train, holds it, reads back three samples per trigger | at most 5 | 2.9958 | mV | met |
-| INL of the write-to-read transfer, 0.6 to 1.6 V, endpoint fit | at most 2 | 0.21476 | mV | met |
-| settling of a 1.0 V change, 20 ns after the top switch closes | at most 0.5 | 0.11663 | mV | met |
-| RUN power, both supplies | at most 8 | 8.2508 | mW | missed |
-| each read comes from the cell that the logic wrote its sample into | at most 0 | 0 |  | met |
-| cell-to-cell pedestal sigma over 16 cells, untrimmed, fixed-seed mismatch | at most 0.5 | 0.18746 | mV | met |
-| cell-to-cell pedestal sigma, stretch | at most 0.25 | 0.18746 | mV | met (stretch) |
-| hold droop over 1 us at 85 C | at most 0.5 | 0.22249 | mV | met |
-| wake-up from SLEEP to a pedestal within 1 mV of settled | at most 2 | 0.1355 | us | met |
-| SLEEP current, both supplies (reported) | no limit | 925.15 | uA | measured (stretch) |
-| with the shipped wake-up count, the first samples the logic accepts are written within 2 us of run | at most 2 | 1.9355 | us | met |
-| and the pedestal is within 1 mV of settled before the first of them is written | at least 0 | 1.75 | us | met |
-| added input-referred noise, estimate from .noise plus kT/C | at most 200 | 166.29 | uV | met |
-| added input-referred noise, stretch | at most 150 | 166.29 | uV | missed (stretch) |
-| input buffer phase margin at unity gain, the worse of the write bus alone and with a cell | at least 60 | 70.955 | deg | met |
-| readout phase margin, the worse of flip-around (a cell and 2 pF) and reset | at least 60 | 72.582 | deg | met |
-| beta-multiplier leaves the zero-current state, from supply ramp and from power-down | at most 2 | 0.046235 | us | met |
-| bias: SLEEP leaves it at zero current | at most 1 | 0.0014764 | uA | met |
-| phase generator: pb falls within 2 ns of the clock's rising edge | at most 2 | 1.0069 | ns | met |
-| phase generator: the top switch opens 0.5 to 1.2 ns after the bottom switch | at least 0.5, at most 1.2 | 0.83833 | ns | met |
-| phase generator: switches stay open 2.5 to 3.5 ns, so every cell tracks at least 20 ns | at least 2.5, at most 3.5 | 2.923 | ns | met |
-| phase generator: reset drive and read phase never overlap, at least 1 ns apart | at least 1 | 1.8326 | ns | met |
-| write top switch: R_top flat within 30 ohm over 0.6 to 1.6 V | at most 30 | 10.391 | ohm | met |
-| a cell's bottom plate leaks at most 50 pA | at most 50 | 1.1069 | pA | met |
-| cell control: select level shifters within 5 ns | at most 5 | 0.5326 | ns | met |
-| the logic's unit testbench: selects never overlap, no read outside busy, refusals as specified | at most 0 | 0 |  | met |
-| the logic's unit testbench: checks made | at least 1000 | 16847 |  | met |
-| reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | met |
+| row | limit | tt | ss | ff | sf | fs | unit | status |
+|---|---|---|---|---|---|---|---|---|
+| channel writes a 40 MHz pulse train, holds it, reads back three samples per trigger (function_tt) | at most 5 | 2.059 |  |  |  |  | mV | met on the schematic |
+| the same, at every corner (function) | at most 5 | 2.059 | 4.915 | 0.5727 | 1.801 | 2.562 | mV | met on the schematic |
+| INL of the write-to-read transfer, 0.6 to 1.6 V, endpoint fit (inl) | at most 2 | 0.2484 | 0.3897 | 0.3319 | 0.1532 | 0.09821 | mV | met on the schematic |
+| added input-referred noise, estimate from .noise plus kT/C (noise) | at most 200 | 171.1 | 150.9 | 194.2 | 156.9 | 185 | uV | met on the schematic |
+| added input-referred noise, stretch (noise_stretch) | at most 150 | 171.1 | 150.9 | 194.2 | 156.9 | 185 | uV | missed on the schematic (stretch) |
+| cell-to-cell pedestal sigma over 16 cells, untrimmed, fixed-seed mismatch (pedestal_sigma) | at most 0.5 | 0.25 | 0.1528 | 0.2785 | 0.2264 | 0.243 | mV | met on the schematic |
+| cell-to-cell pedestal sigma, stretch (pedestal_sigma_stretch) | at most 0.25 | 0.25 | 0.1528 | 0.2785 | 0.2264 | 0.243 | mV | missed on the schematic (stretch) |
+| settling of a 1.0 V change, 20 ns after the top switch closes (settling) | at most 0.5 | 0.03397 | 0.1509 | 0.04942 | 0.02361 | 0.05977 | mV | met on the schematic |
+| hold droop over 1 us at 85 C (droop) | at most 0.5 | 0.1782 | 0.2617 | 0.1352 | 0.006114 | 0.2033 | mV | met on the schematic |
+| wake-up from SLEEP to a pedestal within 1 mV of settled (wake) | at most 2 | 0.4605 | 0.4855 | 0.4605 | 0.4605 | 0.4605 | us | met on the schematic |
+| RUN power, both supplies (power_run) | at most 8 | 7.244 |  |  |  |  | mW | met on the schematic |
+| SLEEP current, both supplies (reported) (sleep_current) | no limit | 1.068 | 0.8246 | 1.706 | 0.8667 | 1.339 | uA | measured on the schematic (stretch) |
+| input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 70.73 | 78.6 | 62.64 | 72.51 | 68.88 | deg | met on the schematic |
+| readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 72.78 | 79.14 | 66.07 | 75.96 | 69.28 | deg | met on the schematic |
+| beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.04624 | 0.0473 | 0.04432 | 0.04257 | 0.04941 | us | met on the schematic |
+| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 |  |  |  |  |  | mV | not measured |
+| self-checking logic bench around the model: failures (logic_bench) | at most 0 |  |  |  |  |  |  | not measured |
+| self-checking logic bench around the model: checks made (logic_checks) | at least 30 |  |  |  |  |  |  | not measured |
+| reset test in Icarus: outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  |  | met |
+| logic through the kit's stock OpenROAD flow: routing violations (flow_violations) | at most 0 |  |  |  |  |  |  | not measured |
+| logic: worst setup or hold slack at the slow corner, 5% derate (flow_slack_slow) | at least 0 |  |  |  |  |  | ns | not measured |
+| logic: worst setup or hold slack at the fast corner, 5% derate (flow_slack_fast) | at least 0 |  |  |  |  |  | ns | not measured |
+| each read comes from the cell that the logic wrote its sample into (channel_cells) | at most 0 | 0 | 0 | 0 | 0 | 0 |  | met on the schematic |
+| with the shipped wake-up count, the first samples the logic accepts are written within 2 us of run (wake_shipped) | at most 2 | 1.935 | 1.935 | 1.935 | 1.935 | 1.935 | us | met on the schematic |
+| and the pedestal is within 1 mV of settled before the first of them is written (wake_shipped_settled) | at least 0 | 1.425 | 1.4 | 1.425 | 1.425 | 1.425 | us | met on the schematic |
+| the logic's unit testbench: selects never overlap, no read outside busy, refusals as specified (ctrl_unit_failures) | at most 0 | 0 |  |  |  |  |  | met |
+| the logic's unit testbench: checks made (ctrl_unit_checks) | at least 1000 | 1.685e+04 |  |  |  |  |  | met |
+| phase generator: pb falls within 2 ns of the clock's rising edge (skew_delay) | at most 2 | 1.019 | 1.351 | 0.887 | 1.185 | 1.098 | ns | met on the schematic |
+| phase generator: the top switch opens 0.5 to 1.2 ns after the bottom switch (skew_skew) | at least 0.5, at most 1.2 | 0.8518 | 0.9987 | 0.7508 | 0.7861 | 0.9686 | ns | met on the schematic |
+| phase generator: switches stay open 2.5 to 3.5 ns, so every cell tracks at least 20 ns (skew_gap) | at least 2.5, at most 3.5 | 3.071 | 3.191 | 2.952 | 3.046 | 3.151 | ns | met on the schematic |
+| phase generator: reset drive and read phase never overlap, at least 1 ns apart (skew_break_before_make) | at least 1 | 2.417 | 3.695 | 1.516 | 3.238 | 1.717 | ns | met on the schematic |
+| bias: SLEEP leaves it at zero current (bias_in_sleep) | at most 1 | 0.001476 | 0.001175 | 0.001927 | 0.001193 | 0.001837 | uA | met on the schematic |
+| write top switch: R_top flat within 30 ohm over 0.6 to 1.6 V (write_switch_flatness) | at most 30 | 10.81 | 20.06 | 18.13 | 12.09 | 9.068 | ohm | met on the schematic |
+| a cell's bottom plate leaks at most 50 pA (cell_leakage) | at most 50 | 1.109 | 1.101 | 1.149 | 1.101 | 1.148 | pA | met on the schematic |
+| cell control: select level shifters within 5 ns (select_shifter_delay) | at most 5 | 0.5325 | 0.6913 | 0.481 | 0.5843 | 0.652 | ns | met on the schematic |
+| buffer in SLEEP: leakage only, at least 1 us after pd rises (buffer_sleep_current) | at most 100 | 9.84 | 9.384 | 19.96 | 10.63 | 11.62 | nA | met on the schematic |
+| buffer's write bus back within 1 mV of its level after pd falls, the plan's 0.5 us for the amplifiers (buffer_wake) | at most 0.5 | 0.3536 | 0.4865 | 0.2397 | 0.3832 | 0.3155 | us | met on the schematic |
+| readout in SLEEP: leakage only, at least 1 us after pd rises (readout_sleep_current) | at most 100 | 0.2707 | 0.205 | 4.397 | 0.3279 | 0.6206 | nA | met on the schematic |
+| readout back within 1 mV of its reset level after pd falls (readout_wake) | at most 250 | 89.53 | 111.2 | 76.97 | 86.92 | 93.34 | ns | met on the schematic |
+| a read that starts with vout at either rail gives the same sample (rail_start_read) | at most 0.5 | 1774 | 2463 | 944.3 | 2657 | 698.2 | mV | missed on the schematic |
 
-The block benches have also run at all five corners, in a `signoff run` of a copy of this tree
-whose four channel-level decks were replaced by stand-ins (commit ace07d7): every block row held.
-Worst over the corners: buffer phase margin 63.7°, readout 65.8°, bias start-up 0.049 µs, noise
-186 µV (ff; the 150 µV stretch is met at ss alone), phase generator delay 1.35 ns, skew
-0.99 ns, gap 2.74 ns, break-before-make 1.44 ns, write-switch flatness 25.0 Ω, select shifters
-0.69 ns, bottom-plate leakage 1.14 pA.
+SLEEP current is taken over the last 0.1 µs of a SLEEP that has lasted 1.04 µs. Both amplifiers
+power down on pdh and the phase generator stops the clock, so what remains is leakage. The
+bottom-plate leakage includes the simulator's 1 TΩ path to ground (`rshunt`, 1.1 pA at 1.1 V).
 
-Two figures need a word. The SLEEP current is taken 60 to 90 ns after the deck starts from its
-operating point, while the buffer's and readout's output stages are still discharging: they have
-no power-down switch of their own and rely on the bias current going to zero, so this is not yet
-the leakage-only SLEEP the plan aims at. The bottom-plate leakage includes the simulator's 1 TΩ
-path to ground (`rshunt`, 1.1 pA at 1.1 V); the devices alone leak 0.007 pA at tt.
+The block benches at the crossings of the ranges (slow and cold, fast and hot at 3.0 V, fast
+transistors with worst-case passives, slow ones with best-case passives) are in
+`docs/crossings.md`.
 
-The channel at typical, from the same channel run: the shaper's output and every sample read back,
-at the instant its trigger and the latency predict, with its error after the fitted aperture delay
-(0.84 ns) and pedestal (−0.41 mV). The plot is made by `measure/plot_channel.py`.
+The channel at typical, from the same run: the shaper's output and every sample read back, at the
+instant its trigger and the latency predict, with its error after the fitted aperture delay and
+pedestal. The plot is made by `measure/plot_channel.py`.
 
 ![channel at typical](docs/channel_tt.png)
 
@@ -92,17 +99,35 @@ The tests (measurement code, kit known answers, the logic's unit testbench):
     make test
 
 CI runs `.ci/run`: it installs what is missing, builds everything from source, runs `make test`,
-then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` and its own
-wall time.
+then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, the CPU time
+(ngspice's analysis time summed from every run log, by bench, and the user and system time of
+everything it ran) and its own wall time. The crossings configuration in `signoff/crossings/` is
+run by hand, one bench and corner at a time.
 
 ### CPU time
 
-A channel run is the unit of CI's time. The tt channel deck above (3.39 µs simulated, about 850
-PSP devices, trapezoidal steps at reltol 2e-3) took 1932 s of ngspice analysis time, with five
-other channel-level decks running beside it on the same 8-core machine: about 9.5 CPU minutes a
-simulated µs. The pedestal deck took 1403 s for 2.91 µs, droop 1207 s for 2.74 µs and wake 998 s
-for 2.01 µs. The whole sign-off runs 30 channel-level decks, about 850 CPU minutes, so on 8 cores
-it needs close to 110 minutes; each such deck has a time limit in `signoff/turnstile.toml`.
+A channel-level deck is the unit of CI's time. In the sign-off behind the results above, ngspice's analysis time
+summed from the run logs was 493 CPU minutes: the 15 pedestal runs took 256 (17 minutes each
+for 3.06 µs), the five channel runs 114 (23 minutes each for 3.54 µs), droop 66 and wake 55, and
+every block bench together under 3; the phase generator's, the cell's and the planted fault's
+benches printed no analysis time in that run and are left out of the sum (a few minutes). With
+eight decks side by side a channel-level deck costs about 6.4 CPU minutes a simulated µs. So the
+aim of 200 CPU minutes is not met: the whole run needs about 66 minutes on 8 cores, but on a
+2-core machine it would take about four hours and miss CI's two hours.
+
+Where the time goes, from `rusage all` on the first 700 ns of the tt channel deck (tree of
+commit ffbc7ca, about 850 PSP devices, ngspice alone on the machine): 6,050 accepted and 2,221
+rejected time points, 30,887 Newton iterations on 5,989 equations, 192 s of analysis, of which
+140 s loading the devices, 31 s factoring and 8 s solving; 4.6 CPU minutes a simulated µs, and
+about twice that with eight decks side by side. The time points gather after each clock edge
+(the sampling sequence and the next cell joining the bus, then the logic's outputs and the select
+shifters), about 230 a cycle. No solver setting tried moved that (docs/failures.md), so the levers
+are the device count and the simulated time. The phase generator went from 78 to 58 MOS, and a
+23 MOS cell control (from 36) was built but withdrawn, because it made the pedestal depend on the
+signal. The decks are as short as their rows allow: the channel deck needs its eight triggers
+(two ramps, nine staircase levels, three pulses), the pedestal deck seven triggers to reach all
+sixteen cells (no six-trigger pattern does, found by simulating the logic), and the wake deck
+1.1 µs of SLEEP before run for its SLEEP current.
 
 ## Design
 
@@ -146,12 +171,12 @@ overwritten or committed to a newer one.
 
 | block | what it is | devices |
 |---|---|---|
-| sca_buffer | pMOS-input two-stage Miller OTA at unity gain (feedback pin `wfb` closed at the bus), class-AB pull-up, Cc 4 pF | 8 MOS |
-| sca_readout | pMOS-input two-stage Miller OTA, flip-around, nMOS reset switch with a half-size dummy, Cc 3 pF | 10 MOS |
+| sca_buffer | pMOS-input two-stage Miller OTA at unity gain (feedback pin `wfb` closed at the bus), class-AB pull-up, Cc 2.8 pF, 1.27 mA at tt, power-down on pd | 13 MOS |
+| sca_readout | pMOS-input two-stage Miller OTA, flip-around, nMOS reset switch with a half-size dummy, Cc 3 pF, power-down on pd with a 100 ns wake pulse that resets its class-AB bias | 31 MOS |
 | sca_bias | constant-gm beta-multiplier on an rppd resistor, start-up that turns off, power-down | 12 MOS |
-| sca_skew | level shifters, current-starved delay line for the skew, an rppd RC ramp for the gap, break-before-make for the read phase | 78 MOS |
+| sca_skew | common-gate level shifters (the clock stops in SLEEP), current-starved delay line for the skew, an rppd RC ramp for the gap, break-before-make for the read phase | 58 MOS |
 | sca_cellctl (×16) | latching level shifter for wsel (loads while g is high), level shifter for rsel, write and read gate drivers | 36 MOS |
-| sca_array | 16 cells: 1 pF cap_cmim, write-bottom nMOS to vref, write-top TG (100/200 µm) to wbus, read-top TG to vout, read-bottom nMOS to rinv | 96 MOS |
+| sca_array | 16 cells: 1 pF cap_cmim, write-bottom nMOS (20 µm) to vref, write-top TG (16/56 µm) to wbus whose pMOS well follows T while it is on, read-top TG to vout, read-bottom nMOS to rinv; write bus 0.67 pF | 128 MOS |
 | sca_ctrl | SystemVerilog at vddl: write pointer and history, trigger acceptance, read slots, wake-up count (N_READY = 74) | RTL |
 
 In the channel decks the logic runs as RTL through ngspice's d_cosim (Verilator), and every
@@ -161,7 +186,8 @@ select or control bit reaches its level shifter through a kit inverter at vddl.
 
 The channel-level decks (`channel`, `pedestal`, `droop`, `wake`) start in SLEEP, raise run and
 read only after `ready`. To keep CI's time, the channel, pedestal and droop decks run the logic
-with a wake-up count of 16 cycles instead of the shipped 74; the wake deck runs the least count
+with a wake-up count of 22 cycles (0.55 µs, past the buffer's own wake-up of at most 0.49 µs)
+instead of the shipped 74; the wake deck runs the least count
 (4) and reports both the analog's own wake-up time and whether the first samples the shipped logic
 would accept are settled. The unit testbench checks the shipped count itself.
 
