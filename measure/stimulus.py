@@ -30,7 +30,7 @@ def after_fall(k):
 
 
 # The channel, pedestal and droop decks run the logic with a wake-up count of N_READY_BENCH
-# (0.55 us), to keep CI's time; it covers the buffer's wake-up of at most 0.54 us (buffer_sleep),
+# (0.55 us), to keep CI's time; it covers the buffer's wake-up of at most 0.49 us (buffer_sleep),
 # and the wake bench shows how long the whole channel really takes.
 N_READY_BENCH = 22
 
