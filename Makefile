@@ -9,7 +9,7 @@ CELLS := sca_buffer sca_readout sca_bias sca_skew sca_cellctl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists
-all: netlists cosim stimuli
+all: netlists layout cosim stimuli
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,15 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# the drawn array: Magic draws it from its Tcl script and writes the GDS that signoff judges
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/sca_array.gds
+build/layout/sca_array.gds: layout/sca_array.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/sca_array.log 2>&1 < /dev/null
+	@grep -q 'Magic DRC count 0$$' build/layout/sca_array.log || { tail -5 build/layout/sca_array.log; rm -f $@; exit 1; }
 
 # the logic as a d_cosim library: the shipped wake-up count, the least one (wake deck) and a
 # shorter one for the channel, pedestal and droop decks (measure/stimulus.py, N_READY_BENCH)

@@ -1,4 +1,7 @@
 * sca_array: sixteen 1 pF storage cells with their write and read switches
+* Devices only: this is the schematic that the drawn array (layout/sca_array.tcl) is matched
+* against, and the decks simulate the array's extraction, which carries its wiring and plate
+* capacitances. Benches that use one sca_cell alone simulate it without wiring.
 
 * one storage cell: t top plate, b bottom plate
 * Junction areas are left to the kit: its sg13_hv_nmos and sg13_hv_pmos subcircuits
@@ -25,8 +28,6 @@ XMwtp wbus wtb t nw sg13_hv_pmos w=56u l=0.4u ng=4
 * well switches: only the well's charge passes, so small; Mwv in a well of its own at vdd
 XMwk nw wt t vss sg13_hv_nmos w=2u l=0.45u ng=1
 XMwv nw wt vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-* estimated switched n-well to substrate, about 130 um2 and 50 um of edge
-Cnw nw vss 25f
 
 * read top, T to rout
 * read settling is static: 0.5-0.6 kohm at fs is enough
@@ -36,9 +37,6 @@ XMrtp rout rdb t vdd sg13_hv_pmos w=12u l=0.4u ng=2
 * read bottom, B to rinv
 * small: light on rinv, and B keeps only two small drains
 XMrb b rd rinv vss sg13_hv_nmos w=6u l=0.45u ng=2
-
-* estimated bottom plate and wiring to substrate
-Cb b vss 10f
 .ends sca_cell
 
 * sixteen explicit cells
@@ -64,9 +62,4 @@ Xc12 t12 b12 wbus vref rout rinv vdd vss wb12 wt12 wtb12 rd12 rdb12 sca_cell
 Xc13 t13 b13 wbus vref rout rinv vdd vss wb13 wt13 wtb13 rd13 rdb13 sca_cell
 Xc14 t14 b14 wbus vref rout rinv vdd vss wb14 wt14 wtb14 rd14 rdb14 sca_cell
 Xc15 t15 b15 wbus vref rout rinv vdd vss wb15 wt15 wtb15 rd15 rdb15 sca_cell
-
-* estimated wire loads: wbus 0.3 pF along the row, rout and rinv 0.1 pF each
-Cwbus wbus vss 0.3p
-Crout rout vss 0.1p
-Crinv rinv vss 0.1p
 .ends sca_array

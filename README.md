@@ -176,11 +176,28 @@ overwritten or committed to a newer one.
 | sca_bias | constant-gm beta-multiplier on an rppd resistor, start-up that turns off, power-down | 12 MOS |
 | sca_skew | common-gate level shifters (the clock stops in SLEEP), current-starved delay line for the skew, an rppd RC ramp for the gap, break-before-make for the read phase | 58 MOS |
 | sca_cellctl (×16) | latching level shifter for wsel (loads while g is high), level shifter for rsel, write and read gate drivers | 36 MOS |
-| sca_array | 16 cells: 1 pF cap_cmim, write-bottom nMOS (20 µm) to vref, write-top TG (16/56 µm) to wbus whose pMOS well follows T while it is on, read-top TG to vout, read-bottom nMOS to rinv; write bus 0.67 pF | 128 MOS |
+| sca_array | 16 cells: 1 pF cap_cmim, write-bottom nMOS (20 µm) to vref, write-top TG (16/56 µm) to wbus whose pMOS well follows T while it is on, read-top TG to vout, read-bottom nMOS to rinv; write bus about 0.6 pF (225 fF of wiring in the extraction, about 23 fF of off switch a cell) | 128 MOS |
 | sca_ctrl | SystemVerilog at vddl: write pointer and history, trigger acceptance, read slots, wake-up count (N_READY = 74) | RTL |
 
 In the channel decks the logic runs as RTL through ngspice's d_cosim (Verilator), and every
 select or control bit reaches its level shifter through a kit inverter at vddl.
+
+### Layout
+
+The array is drawn by `layout/sca_array.tcl` in Magic (`make layout`), one 28 × 74 µm tile a
+cell in a row of eighteen: a dummy capacitor at each end with both plates on vss, then cells 0 to
+15, each the same tile at the same orientation with the same wiring to wbus, rout and rinv
+(37,145 µm² in all). In a tile the 1 pF capacitor sits at the bottom, its switches above it in an
+nMOS and a pMOS row, then the buses, and the five gate lines end at the top edge. rinv runs on
+Metal4 between two vss lines over a vss Metal3 plane, nearest the devices, so no wbus wire
+crosses it. `signoff/sca_array.toml` judges the array alone (kit DRC, LVS against
+`spice/sca_array.spice`, and the coupling from wbus to rinv during a read on the extraction), and
+every deck of `signoff/turnstile.toml` simulates that extraction (capacitance only) in place of
+the schematic. Magic's extraction has no junction for the switched n-well under the write-top
+pMOS, which the schematic once estimated at 25 fF; it loads only the write, not the held value.
+The picture is made by `measure/plot_layout.py` (the left dummy and cells 0 to 2).
+
+![the array's layout, left end](docs/sca_array_layout.png)
 
 ### Benches
 
@@ -198,11 +215,12 @@ would accept are settled. The unit testbench checks the shipped count itself.
 |---|---|
 | `xschem/` | leaf blocks: sca_buffer, sca_readout, sca_bias, sca_skew, sca_cellctl |
 | `spice/` | sca_array (16 explicit cells) and the channel top, turnstile |
+| `layout/` | the array's layout, a Magic Tcl script |
 | `rtl/` | sca_ctrl, and its wrapper for ngspice's d_cosim |
 | `tb/` | the logic's unit testbench and reset test (Icarus) |
 | `benches/` | ngspice decks under the names the sign-off rows use |
 | `measure/` | bench stimuli and the Python measurements behind the channel-level figures |
 | `tests/` | tests of the measurements and known-answer runs of the kit |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the channel, the drawn array), the locked limits and the pending list |
 | `doc/design_review.rst` | the review findings, their fixes and the tests that cover them |
 | `docs/failures.md` | design failures met so far, with cause and fix |

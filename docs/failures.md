@@ -135,6 +135,23 @@ copies of the tt channel deck run by hand with ngspice, as each entry says.
   with 8 µm common-gate pull-downs and 2 µm feet at a 1.08 V gate. Fix: 10 µm pull-downs, 4 µm
   feet, and 50 Ω select sources in the bench.
 
+## sca_array layout
+Each entry from `make layout` (Magic's own check as it draws) and `signoff extract` or
+`signoff run signoff/sca_array.toml` (the kit's KLayout deck and the match against
+spice/sca_array.spice).
+- **rinv reached no device.** The vss plane under rinv is drawn with a hole for rinv's riser, and
+  erasing Metal3 for the hole also erased the via2 and via3 of the riser drawn before it; the match
+  found rinv without its 16 Mrb sources. Fix: each tile draws its buses first.
+- **Mwv's source open.** The vdd tap's Metal1 stopped at the diffusion and missed the bar that
+  joins Mwv's source, so the match found 16 pMOS with a source of their own. Fix: the tap's
+  Metal1 runs down to the bar.
+- **TopMetal1 short of its TopVia1** (TV1.d, 18 places): the top plate's tab ended 0.29 µm past
+  the via. Fix: 0.49 µm.
+- **6,088 via enclosure errors in Magic's check while drawing, none in the GDS.** The vias were
+  painted as large as their 0.3 µm pads, and Magic reads a via tile as the cut with its least
+  enclosure, so it looked for metal outside the pads. Fix: 0.2 µm via tiles inside 0.3 µm pads;
+  `make layout` now fails unless Magic counts zero.
+
 ## Channel decks
 - **A channel run took over two hours of CPU.** About 850 PSP devices, and with gear steps at
   reltol 1e-4 the solver took about 860 time points a clock cycle (median step 10 ps), at about
