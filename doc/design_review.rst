@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before design work, each time by reviewers who had no part in it and
 saw only the requirements and the plan. The first round produced findings F1 to F8, the second
-cases R1 to R6; a review of the first channel on transistors gave R7 to R11. Each row gives the failing case, its severity, the fix (or why there is none), the
+cases R1 to R6; a review of the first channel on transistors gave R7 to R11, and the plan's drawn array R12. Each row gives the failing case, its severity, the fix (or why there is none), the
 test or run that covers it, and its status in this tree. "Logic unit bench" is
 ``tb/sca_ctrl_tb.sv`` (``make ctrl-unit``, row ``ctrl_unit_failures``); "channel bench" is
 ``benches/channel.sp`` with ``measure/channel.py``.
@@ -170,3 +170,16 @@ test or run that covers it, and its status in this tree. "Logic unit bench" is
        prints its analysis time and CI prints the sum.
      - .ci/run's CPU lines.
      - Not met: see the README's CPU section.
+   * - R12
+     - The array is simulated from its schematic with estimated wire loads; the plan asks for a
+       drawn array with a dummy at each end, identical wiring per cell and rinv shielded from
+       wbus (each fF between them moves vout 1 mV per volt of wbus).
+     - high
+     - layout/sca_array.tcl draws it in Magic: eighteen identical tiles (two dummies), rinv on
+       Metal4 between vss lines over a vss Metal3 plane, nearest the devices so that no wbus wire
+       crosses it. The channel decks simulate its capacitance-only extraction; the schematic keeps
+       the devices alone.
+     - signoff/sca_array.toml: kit DRC, LVS, and the row wbus_rinv_coupling (wbus to rinv during a
+       read, through the wiring and the held cells) at every corner. Planted fault
+       array_rinv_via_missing (a via left out) fails lvs.
+     - See the README's results.
