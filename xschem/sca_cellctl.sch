@@ -122,6 +122,12 @@ C {lab_pin.sym} 2120 930 0 1 {name=l73 lab=wb}
 C {lab_pin.sym} 2080 960 0 0 {name=l74 lab=pbb}
 C {lab_pin.sym} 2120 990 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 2120 960 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 960 0 0 {name=MTBK l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 930 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 2500 960 0 0 {name=l94 lab=en}
+C {lab_pin.sym} 2540 990 0 1 {name=l95 lab=wtb}
+C {lab_pin.sym} 2540 960 0 1 {name=l96 lab=vdd}
+T {keeps a deselected cell's wtb at vdd while pt is high, from any start} 2480 1005 0 0 0.2 0.2 {}
 T {read gates} -40 1190 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1280 0 0 {name=MDP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l77 lab=phr}
@@ -145,6 +151,12 @@ C {lab_pin.sym} 1280 1250 0 1 {name=l89 lab=rdb}
 C {lab_pin.sym} 1240 1280 0 0 {name=l90 lab=rd}
 C {lab_pin.sym} 1280 1310 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1280 1280 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1280 0 0 {name=MDK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1250 0 1 {name=l97 lab=rd}
+C {lab_pin.sym} 1660 1280 0 0 {name=l98 lab=rsb}
+C {lab_pin.sym} 1700 1310 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1700 1280 0 1 {name=l100 lab=vss}
+T {holds an unread cell's rd low while phr is high: left floating it follows rout and kicks rinv, a read gain error} 1640 1325 0 0 0.2 0.2 {}
 C {ipin.sym} -400 1700 0 0 {name=p1 lab=wsel}
 C {ipin.sym} -240 1700 0 0 {name=p2 lab=rsel}
 C {ipin.sym} -80 1700 0 0 {name=p3 lab=pb}
