@@ -39,10 +39,14 @@ Vg g 0 pwl(0 {vdd} 22.7n {vdd} 23n 0 46.1n 0 46.4n {vdd} 47.7n {vdd} 48n 0 71.1n
 Vphr phr 0 0
 Vphrb phrb 0 {vdd}
 
-* wsel from a kit buffer at vddl: cell 0 is latched for the cycles at 20 ns and 70 ns
+* wsel from a kit buffer at vddl, one per copy as in the channel (the select level shifter
+* sinks its latch current into wsel): cell 0 is latched for the cycles at 20 ns and 70 ns
 Vwsel_in wsel_in 0 pwl(0 {vddl} 2.5n {vddl} 2.8n 0 5n 0 5.3n {vddl} 11n {vddl} 11.3n 0 16n 0
 + 16.3n {vddl} 32.5n {vddl} 32.8n 0 57.5n 0 57.8n {vddl} 82.5n {vddl} 82.8n 0)
-Xbw wsel wsel_in vddl vss sg13g2_buf_1
+Xbw1 wsel1 wsel_in vddl vss sg13g2_buf_1
+Xbw2 wsel2 wsel_in vddl vss sg13g2_buf_1
+Xbw3 wsel3 wsel_in vddl vss sg13g2_buf_1
+Xbw4 wsel4 wsel_in vddl vss sg13g2_buf_1
 Vrsel rsel 0 0
 
 * the other cells are written with the bus until 1.8 ns, so that no plate floats in the op
@@ -85,13 +89,13 @@ Xarr wbus vref rout rinv vdd vss wb0 wt0 wtb0 rd0 rdb0
 Xd ib ib vdd vdd sg13_hv_pmos w=8u l=1u ng=1
 .ends ibload
 
-Xp1 s1 wbus1 wt1 ir1 is1 wsel rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
+Xp1 s1 wbus1 wt1 ir1 is1 wsel1 rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
 + vdd vddl vss wpath
-Xp2 s2 wbus2 wt2 ir2 is2 wsel rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
+Xp2 s2 wbus2 wt2 ir2 is2 wsel2 rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
 + vdd vddl vss wpath
-Xp3 s3 wbus3 wt3 ir3 is3 wsel rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
+Xp3 s3 wbus3 wt3 ir3 is3 wsel3 rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
 + vdd vddl vss wpath
-Xp4 s4 wbus4 wt4 ir4 is4 wsel rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
+Xp4 s4 wbus4 wt4 ir4 is4 wsel4 rsel pb pbb pt ptb g phr phrb woff wtoff wtboff pd
 + vdd vddl vss wpath
 Xlr1 ir1 vdd ibload
 Xls1 is1 vdd ibload
