@@ -227,3 +227,169 @@ C {lab_pin.sym} 2020 1900 0 0 {name=PMKN2b lab=vss}
 C {ipin.sym} -600 -140 0 0 {name=p58 lab=pd}
 C {iopin.sym} -600 -120 0 0 {name=p55 lab=vdd}
 C {iopin.sym} -600 -80 0 0 {name=p56 lab=vss}
+T {rail recovery: vout left at a rail with no cell to close the loop (phx low, rinv held off vrefr). After about 55 ns outside a 30 mV window, eq ties stage1 to mirror and rout to vrefr, so Cb, Cc and vout take their working levels before the reset, which then starts as a normal one; phx clears eq at once. About 9 uA at tt.} -200 2200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2500 0 0 {name=MT1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 0 {name=PMT1t lab=vdd}
+C {lab_pin.sym} -20 2500 0 0 {name=PMT1g lab=ib}
+C {lab_pin.sym} 20 2530 0 0 {name=PMT1s lab=c1}
+C {lab_pin.sym} 20 2500 0 0 {name=PMT1b lab=vdd}
+T {window comparator tail, a quarter of MB} 40 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2500 0 0 {name=MP1A l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2470 0 0 {name=PMP1At lab=c1}
+C {lab_pin.sym} 380 2500 0 0 {name=PMP1Ag lab=rinv}
+C {lab_pin.sym} 420 2530 0 0 {name=PMP1As lab=d1}
+C {lab_pin.sym} 420 2500 0 0 {name=PMP1Ab lab=c1}
+T {small inputs: little added to rinv} 440 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2500 0 0 {name=MP1B l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2470 0 0 {name=PMP1Bt lab=c1}
+C {lab_pin.sym} 780 2500 0 0 {name=PMP1Bg lab=vrefr}
+C {lab_pin.sym} 820 2530 0 0 {name=PMP1Bs lab=o1}
+C {lab_pin.sym} 820 2500 0 0 {name=PMP1Bb lab=c1}
+T {o1 high when rinv is above vrefr by the window} 840 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2500 0 0 {name=MN1D l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2470 0 0 {name=PMN1Dt lab=d1}
+C {lab_pin.sym} 1180 2500 0 0 {name=PMN1Dg lab=d1}
+C {lab_pin.sym} 1220 2530 0 0 {name=PMN1Ds lab=vss}
+C {lab_pin.sym} 1220 2500 0 0 {name=PMN1Db lab=vss}
+T {diode} 1240 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2500 0 0 {name=MN1O l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2470 0 0 {name=PMN1Ot lab=o1}
+C {lab_pin.sym} 1580 2500 0 0 {name=PMN1Og lab=d1}
+C {lab_pin.sym} 1620 2530 0 0 {name=PMN1Os lab=vss}
+C {lab_pin.sym} 1620 2500 0 0 {name=PMN1Ob lab=vss}
+T {twice the diode: a window of about 30 mV} 1640 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2500 0 0 {name=MT2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2470 0 0 {name=PMT2t lab=vdd}
+C {lab_pin.sym} 1980 2500 0 0 {name=PMT2g lab=ib}
+C {lab_pin.sym} 2020 2530 0 0 {name=PMT2s lab=c2}
+C {lab_pin.sym} 2020 2500 0 0 {name=PMT2b lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 2500 0 0 {name=MP2A l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2470 0 0 {name=PMP2At lab=c2}
+C {lab_pin.sym} 2380 2500 0 0 {name=PMP2Ag lab=vrefr}
+C {lab_pin.sym} 2420 2530 0 0 {name=PMP2As lab=d2}
+C {lab_pin.sym} 2420 2500 0 0 {name=PMP2Ab lab=c2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2500 0 0 {name=MP2B l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 2470 0 0 {name=PMP2Bt lab=c2}
+C {lab_pin.sym} 2780 2500 0 0 {name=PMP2Bg lab=rinv}
+C {lab_pin.sym} 2820 2530 0 0 {name=PMP2Bs lab=o2}
+C {lab_pin.sym} 2820 2500 0 0 {name=PMP2Bb lab=c2}
+T {o2 high when rinv is below vrefr by the window} 2840 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2800 0 0 {name=MN2D l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 0 {name=PMN2Dt lab=d2}
+C {lab_pin.sym} -20 2800 0 0 {name=PMN2Dg lab=d2}
+C {lab_pin.sym} 20 2830 0 0 {name=PMN2Ds lab=vss}
+C {lab_pin.sym} 20 2800 0 0 {name=PMN2Db lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2800 0 0 {name=MN2O l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2770 0 0 {name=PMN2Ot lab=o2}
+C {lab_pin.sym} 380 2800 0 0 {name=PMN2Og lab=d2}
+C {lab_pin.sym} 420 2830 0 0 {name=PMN2Os lab=vss}
+C {lab_pin.sym} 420 2800 0 0 {name=PMN2Ob lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2800 0 0 {name=MO1P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2770 0 0 {name=PMO1Pt lab=o1}
+C {lab_pin.sym} 780 2800 0 0 {name=PMO1Pg lab=pd}
+C {lab_pin.sym} 820 2830 0 0 {name=PMO1Ps lab=vss}
+C {lab_pin.sym} 820 2800 0 0 {name=PMO1Pb lab=vss}
+T {SLEEP: comparator outputs low} 840 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2800 0 0 {name=MO2P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2770 0 0 {name=PMO2Pt lab=o2}
+C {lab_pin.sym} 1180 2800 0 0 {name=PMO2Pg lab=pd}
+C {lab_pin.sym} 1220 2830 0 0 {name=PMO2Ps lab=vss}
+C {lab_pin.sym} 1220 2800 0 0 {name=PMO2Pb lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2800 0 0 {name=MI5P l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2770 0 0 {name=PMI5Pt lab=vdd}
+C {lab_pin.sym} 1580 2800 0 0 {name=PMI5Pg lab=o1}
+C {lab_pin.sym} 1620 2830 0 0 {name=PMI5Ps lab=o1n}
+C {lab_pin.sym} 1620 2800 0 0 {name=PMI5Pb lab=vdd}
+T {inverters} 1640 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2800 0 0 {name=MI5N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2770 0 0 {name=PMI5Nt lab=o1n}
+C {lab_pin.sym} 1980 2800 0 0 {name=PMI5Ng lab=o1}
+C {lab_pin.sym} 2020 2830 0 0 {name=PMI5Ns lab=vss}
+C {lab_pin.sym} 2020 2800 0 0 {name=PMI5Nb lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 2800 0 0 {name=MI6P l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2770 0 0 {name=PMI6Pt lab=vdd}
+C {lab_pin.sym} 2380 2800 0 0 {name=PMI6Pg lab=o2}
+C {lab_pin.sym} 2420 2830 0 0 {name=PMI6Ps lab=o2n}
+C {lab_pin.sym} 2420 2800 0 0 {name=PMI6Pb lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2800 0 0 {name=MI6N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2770 0 0 {name=PMI6Nt lab=o2n}
+C {lab_pin.sym} 2780 2800 0 0 {name=PMI6Ng lab=o2}
+C {lab_pin.sym} 2820 2830 0 0 {name=PMI6Ns lab=vss}
+C {lab_pin.sym} 2820 2800 0 0 {name=PMI6Nb lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3100 0 0 {name=MRL l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3070 0 0 {name=PMRLt lab=vdd}
+C {lab_pin.sym} -20 3100 0 0 {name=PMRLg lab=ib}
+C {lab_pin.sym} 20 3130 0 0 {name=PMRLs lab=rl}
+C {lab_pin.sym} 20 3100 0 0 {name=PMRLb lab=vdd}
+T {2.5 uA into CRL: rl crosses the inverter about 55 ns after rinv leaves the window} 40 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3100 0 0 {name=MRA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3070 0 0 {name=PMRAt lab=rl}
+C {lab_pin.sym} 380 3100 0 0 {name=PMRAg lab=o1n}
+C {lab_pin.sym} 420 3130 0 0 {name=PMRAs lab=nr}
+C {lab_pin.sym} 420 3100 0 0 {name=PMRAb lab=vss}
+T {rinv inside the window: rl to vss at once} 440 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3100 0 0 {name=MRB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 3070 0 0 {name=PMRBt lab=nr}
+C {lab_pin.sym} 780 3100 0 0 {name=PMRBg lab=o2n}
+C {lab_pin.sym} 820 3130 0 0 {name=PMRBs lab=vss}
+C {lab_pin.sym} 820 3100 0 0 {name=PMRBb lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3100 0 0 {name=MRLP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3070 0 0 {name=PMRLPt lab=rl}
+C {lab_pin.sym} 1180 3100 0 0 {name=PMRLPg lab=pd}
+C {lab_pin.sym} 1220 3130 0 0 {name=PMRLPs lab=vss}
+C {lab_pin.sym} 1220 3100 0 0 {name=PMRLPb lab=vss}
+T {SLEEP: rl low} 1240 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3100 0 0 {name=MRLX l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3070 0 0 {name=PMRLXt lab=rl}
+C {lab_pin.sym} 1580 3100 0 0 {name=PMRLXg lab=phx}
+C {lab_pin.sym} 1620 3130 0 0 {name=PMRLXs lab=vss}
+C {lab_pin.sym} 1620 3100 0 0 {name=PMRLXb lab=vss}
+T {reset clears rl: each read counts from zero; a 0.5 V read step lifts rl 0.1 to 0.33 V} 1640 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 3100 0 0 {name=MI4P l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 3070 0 0 {name=PMI4Pt lab=vdd}
+C {lab_pin.sym} 1980 3100 0 0 {name=PMI4Pg lab=rl}
+C {lab_pin.sym} 2020 3130 0 0 {name=PMI4Ps lab=rln}
+C {lab_pin.sym} 2020 3100 0 0 {name=PMI4Pb lab=vdd}
+T {inverter} 2040 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 3100 0 0 {name=MI4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 3070 0 0 {name=PMI4Nt lab=rln}
+C {lab_pin.sym} 2380 3100 0 0 {name=PMI4Ng lab=rl}
+C {lab_pin.sym} 2420 3130 0 0 {name=PMI4Ns lab=vss}
+C {lab_pin.sym} 2420 3100 0 0 {name=PMI4Nb lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 3100 0 0 {name=MOP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 3070 0 0 {name=PMOP1t lab=vdd}
+C {lab_pin.sym} 2780 3100 0 0 {name=PMOP1g lab=rln}
+C {lab_pin.sym} 2820 3130 0 0 {name=PMOP1s lab=no}
+C {lab_pin.sym} 2820 3100 0 0 {name=PMOP1b lab=vdd}
+T {eq = NOR(rln, phx)} 2840 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3400 0 0 {name=MOP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 0 {name=PMOP2t lab=no}
+C {lab_pin.sym} -20 3400 0 0 {name=PMOP2g lab=phx}
+C {lab_pin.sym} 20 3430 0 0 {name=PMOP2s lab=eq}
+C {lab_pin.sym} 20 3400 0 0 {name=PMOP2b lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3400 0 0 {name=MON1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3370 0 0 {name=PMON1t lab=eq}
+C {lab_pin.sym} 380 3400 0 0 {name=PMON1g lab=rln}
+C {lab_pin.sym} 420 3430 0 0 {name=PMON1s lab=vss}
+C {lab_pin.sym} 420 3400 0 0 {name=PMON1b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3400 0 0 {name=MON2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 3370 0 0 {name=PMON2t lab=eq}
+C {lab_pin.sym} 780 3400 0 0 {name=PMON2g lab=phx}
+C {lab_pin.sym} 820 3430 0 0 {name=PMON2s lab=vss}
+C {lab_pin.sym} 820 3400 0 0 {name=PMON2b lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3400 0 0 {name=MEQ l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3370 0 0 {name=PMEQt lab=stage1}
+C {lab_pin.sym} 1180 3400 0 0 {name=PMEQg lab=eq}
+C {lab_pin.sym} 1220 3430 0 0 {name=PMEQs lab=mirror}
+C {lab_pin.sym} 1220 3400 0 0 {name=PMEQb lab=vss}
+T {stage1 to mirror: M3 and M4 share the tail, so stage1 sits at its working level and Cb keeps its charge} 1240 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3400 0 0 {name=MPC l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3370 0 0 {name=PMPCt lab=rout}
+C {lab_pin.sym} 1580 3400 0 0 {name=PMPCg lab=eq}
+C {lab_pin.sym} 1620 3430 0 0 {name=PMPCs lab=vrefr}
+C {lab_pin.sym} 1620 3400 0 0 {name=PMPCb lab=vss}
+T {rout to vrefr: vout leaves the rail, Cc keeps its charge (2 pF and Cc in a few ns)} 1640 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 3400 0 0 {name=CRL model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 3370 0 0 {name=PCRL1 lab=rl}
+C {lab_pin.sym} 2000 3430 0 0 {name=PCRL2 lab=vss}
+T {96 fF} 2040 3350 0 0 0.2 0.2 {}
