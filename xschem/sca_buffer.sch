@@ -19,7 +19,7 @@ C {lab_pin.sym} 420 -330 0 0 {name=p5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=p6 lab=ib}
 C {lab_pin.sym} 420 -270 0 0 {name=p7 lab=tail}
 C {lab_pin.sym} 420 -300 0 0 {name=p8 lab=vdd}
-T {tail 64x MB (0.64 mA tt): slew I/Cc 0.23 V/ns, twice the shaper's leading edge; 40x slewed through the peak at ss} 440 -350 0 0 0.2 0.2 {}
+T {tail 64x MB (0.64 mA tt): slew I/Cc 0.25 V/ns, twice the shaper's leading edge; 40x slewed through the peak at ss} 440 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.7u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=p9 lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=p10 lab=wfb}
@@ -56,14 +56,14 @@ C {lab_pin.sym} 980 -300 0 0 {name=p30 lab=pgate}
 C {lab_pin.sym} 1020 -270 0 0 {name=p31 lab=wbus}
 C {lab_pin.sym} 1020 -300 0 0 {name=p32 lab=vdd}
 T {pull-up 56x MB (0.56 mA tt): second pole for PM at the higher GBW; class-AB through Cb} 1040 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=43.2e-6 l=43.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=41.0e-6 l=41.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=p33 lab=comp}
 C {lab_pin.sym} 800 130 0 0 {name=p34 lab=stage1}
-T {Miller 2.8 pF: GBW 96-129 MHz, PM 63-79 deg with bus and cell; less would take the noise at ff (194 uV) past 200} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller 2.5 pF: on the drawn bus the 1 V pulse's peak reads 4.0 mV low at ss (5.5 with 2.8 pF); 2.34 pF would take the noise at ff past 200 uV and PM at ff under 60} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 0 {name=p35 lab=wbus}
 C {lab_pin.sym} 800 -70 0 0 {name=p36 lab=comp}
-T {about 0.3 kOhm, near 1/gm2 of the smaller output stage; its noise goes as kT Rz gm2/CL} 840 -150 0 0 0.2 0.2 {}
+T {about 0.3 kOhm, near 1/gm2 of the smaller output stage; its noise goes as kT Rz gm2/CL; 1.05 sq keeps PM at ff above 61 deg with 2.5 pF} 840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cb model=cap_cmim w=20.2e-6 l=20.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=p37 lab=pgate}
 C {lab_pin.sym} 1400 30 0 0 {name=p38 lab=stage1}
