@@ -14,12 +14,12 @@ C {lab_pin.sym} -20 -300 0 0 {name=p2 lab=ib}
 C {lab_pin.sym} 20 -270 0 0 {name=p3 lab=ib}
 C {lab_pin.sym} 20 -300 0 0 {name=p4 lab=vdd}
 T {bias diode: sca_bias sinks 10 uA here; in SLEEP MPU lifts ib to vdd} 40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M5 l=0.5u w=256u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M5 l=0.5u w=296u ng=74 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=p5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=p6 lab=ib}
 C {lab_pin.sym} 420 -270 0 0 {name=p7 lab=tail}
 C {lab_pin.sym} 420 -300 0 0 {name=p8 lab=vdd}
-T {tail 64x MB (0.64 mA tt): slew I/Cc 0.25 V/ns, twice the shaper's leading edge; 40x slewed through the peak at ss} 440 -350 0 0 0.2 0.2 {}
+T {tail 74x MB (0.74 mA tt): slew I/Cc 0.3 V/ns; 64x read the 1 V pulse's peak 4.0 mV low at ss on the drawn bus (write_pulse), 74x 3.6 mV} 440 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.7u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=p9 lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=p10 lab=wfb}

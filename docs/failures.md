@@ -46,16 +46,33 @@ copies of the tt channel deck run by hand with ngspice, as each entry says.
   diode and a 27 kΩ sink hold ib; within 1 mV in 77–111 ns at every corner (readout_sleep).
 - **rhigh unfit for the readout's wake delay:** its sheet resistance and temperature coefficient
   spread the delay 2.2× over the corners. Fix: rppd with a MIM.
-- **Large steps starve the readout's tail (open).** When stage1 jumps, Cb lifts pgate, Rb then
+- **Large steps starve the readout's tail.** When stage1 jumps, Cb lifts pgate, Rb then
   feeds the bias sink from pgate and MB turns off. Moving Rb onto its own 5 µA copy kept the tail
   clean but slowed pgate (vss-start read error 0.7 to 14 mV); a 12.5 kΩ Rb starved it harder
-  (8.9 mV). Both reverted; this is one cause of the rail-start miss below.
-- **A read that starts with vout at a rail (open, row rail_start_read).** From vdd the reset
-  window of about 22 ns is too short to slew vout to 1.1 V at tail current over Cc (about
-  65 V/µs, 33 ns), and the nMOS reset switch caps rinv near vdd − Vth: the read is volts off. From
-  vss the read is 0.24–6.2 mV off, because Cb relaxes over about 260 ns and the first stage's low
-  gain lets stage1's level reach the output. Next steps: a pgate bias stiff both ways and apart
-  from ib, more first-stage gain, a slew boost on large errors, or a longer reset from the logic.
+  (8.9 mV). Both reverted (attempts 1 and 2 on row rail_start_read).
+- **A read that starts with vout at a rail (row rail_start_read).** From vdd the reset window of
+  about 22 ns is too short to slew vout to 1.1 V at tail current over Cc (about 65 V/µs, 33 ns),
+  and the nMOS reset switch caps rinv near vdd − Vth: the read was 698 to 2,657 mV off. From vss
+  it was 0.24–6.2 mV off, because Cb relaxes over about 260 ns and the first stage's low gain lets
+  stage1's level reach the output.
+- **Attempt 3: the class-AB bias sampled only during reset.** Rb on its own diode copy of the
+  bias, switched in only during reset, with a 1 MΩ keeper, so pgate floated during the read. At tt
+  the vss start read +30 mV and the vdd start −0.62 V: a Cb left displaced keeps stage1 about
+  0.5 V off, which moves the amplifier's offset (read by the flip-around, since the cell is written
+  against vref) by about 4 mV, and from vdd the tail still slewed too slowly. Reverted.
+- **Attempt 4: a tail boost during reset.** A switched ×5 tail copy, first with detectors on the
+  mirror node (it latched on, since the boosted balance current passed fixed thresholds), then with
+  window comparators: tt 0.24, ss 2.6, ff 0.03, sf 0.23, fs 0.83 mV. Releasing the boost
+  overshoots by 30–60 mV and, with a 3 ns settling constant, the 8–10 ns left of the reset cannot
+  get within 1 mV at the cold corners. Reverted. Tying pgate to ib during reset (checked with an
+  ideal source only) makes the output stage class A there and the reset phase margin 53°.
+- **Fix: recover from the rail before the reset.** Two window comparators on rinv against vrefr
+  (about ±30 mV) start a 2.5 µA ramp on 96 fF; some 55 ns (an estimate) after rinv leaves the
+  window, and only while phx is low, stage1 is tied to the mirror node (so stage1, Cb and Cc sit at
+  their working charge) and a 20 µm switch ties rout to vrefr. The reset then starts from the
+  normal state: 0.07 to 0.30 mV over the five corners (rail_start, signoff sim at each corner),
+  for 8.6 µA more at tt. A rail state shorter than the ramp is not caught, and in it the switch
+  dumps up to about 4 pC into vrefr once.
 - **The 0.84 mA buffer slewed through the pulse peak at ss.** Its first stage slewed at about
   57 mV/ns against the 1.0 V shaper pulse's 124 mV/ns at its start, and the peak sample read
   30 mV low in write_pulse at ss (tt −2.6 mV). Fix: a 0.64 mA tail on a 2.8 pF Miller capacitor
