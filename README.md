@@ -122,9 +122,10 @@ rejected time points, 30,887 Newton iterations on 5,989 equations, 192 s of anal
 about twice that with eight decks side by side. The time points gather after each clock edge
 (the sampling sequence and the next cell joining the bus, then the logic's outputs and the select
 shifters), about 230 a cycle. No solver setting tried moved that (docs/failures.md), so the levers
-are the device count and the simulated time. The phase generator went from 78 to 58 MOS, and a
-23 MOS cell control (from 36) was built but withdrawn, because it made the pedestal depend on the
-signal. The decks are as short as their rows allow: the channel deck needs its eight triggers
+are the device count and the simulated time. The phase generator went from 78 to 58 MOS. A 23 MOS cell
+control (from 36) made the read depend on the signal, through a floating read gate; mended, as 25
+MOS, it saved 23 % of a channel deck's time but lost a held cell when a read started from a rail
+at ff and fs and read the pulse peak lower at ss, so the 36 MOS control stays (docs/failures.md). The decks are as short as their rows allow: the channel deck needs its eight triggers
 (two ramps, nine staircase levels, three pulses), the pedestal deck seven triggers to reach all
 sixteen cells (no six-trigger pattern does, found by simulating the logic), and the wake deck
 1.1 µs of SLEEP before run for its SLEEP current.
@@ -171,8 +172,8 @@ overwritten or committed to a newer one.
 
 | block | what it is | devices |
 |---|---|---|
-| sca_buffer | pMOS-input two-stage Miller OTA at unity gain (feedback pin `wfb` closed at the bus), class-AB pull-up, Cc 2.8 pF, 1.27 mA at tt, power-down on pd | 13 MOS |
-| sca_readout | pMOS-input two-stage Miller OTA, flip-around, nMOS reset switch with a half-size dummy, Cc 3 pF, power-down on pd with a 100 ns wake pulse that resets its class-AB bias | 31 MOS |
+| sca_buffer | pMOS-input two-stage Miller OTA at unity gain (feedback pin `wfb` closed at the bus), class-AB pull-up, Cc 2.5 pF, 1.36 mA at tt, power-down on pd | 13 MOS |
+| sca_readout | pMOS-input two-stage Miller OTA, flip-around, nMOS reset switch with a half-size dummy, Cc 3 pF, power-down on pd with a 100 ns wake pulse that resets its class-AB bias; window comparators on rinv that, some 55 ns after the amplifier leaves its working range outside a read, tie stage1 to the mirror and vout to vrefr, so a read never starts from a rail | 60 MOS |
 | sca_bias | constant-gm beta-multiplier on an rppd resistor, start-up that turns off, power-down | 12 MOS |
 | sca_skew | common-gate level shifters (the clock stops in SLEEP), current-starved delay line for the skew, an rppd RC ramp for the gap, break-before-make for the read phase | 58 MOS |
 | sca_cellctl (×16) | latching level shifter for wsel (loads while g is high), level shifter for rsel, write and read gate drivers | 36 MOS |

@@ -86,6 +86,17 @@ copies of the tt channel deck run by hand with ngspice, as each entry says.
   −2.6 mV at 1e-4, where trapezoidal and gear agree). write_pulse runs at 1e-4; the channel decks
   keep 2e-3 for CPU time, so part of their match figure is this error.
 
+- **The drawn write bus read the 1 V pulse's peak too low at ss (function 6.67 mV against 5).**
+  The extraction adds about 225 fF of wiring to wbus and the held cells' top plates couple to it;
+  on write_pulse at ss the peak read −5.5 mV against −4.3 mV with the schematic's devices alone,
+  and the channel at ss matched to 6.67 mV. The error goes as the square of the write path's time
+  constant, and the well-damped loop at ss (PM 80°) makes it worse. Attempt 1: Miller 2.5 pF with
+  a 5 % longer Rz (write_pulse −4.0 mV at ss, PM 61.6° at ff, noise 198.1 µV at ff): the ss
+  channel matched to 5.10 mV. 2.34 pF gave −2.9 mV but PM 58° at ff and, with a longer Rz to mend
+  that, noise 201 µV at ff. Attempt 2: the tail 15 % larger (74× MB): write_pulse −3.6 mV at ss,
+  PM 60.6° at ff, noise 198.7 µV at ff, buffer wake-up 0.49 µs at ss, 1.36 mA at tt. Every one of
+  those is now within a degree, a few µV or a few ns of its row.
+
 ## Noise bench
 - **Per-device noise totals are wrong for the kit's OSDI models** (Rz showed 720 µV of a 152 µV
   total). Fix: only `onoise_total` and plain resistors' totals are used.
@@ -145,6 +156,23 @@ copies of the tt channel deck run by hand with ngspice, as each entry says.
   1 V against 1.4 mV with the 36 MOS control. The cause was not found in the time. Fix for now:
   the 36 MOS cell control is kept (its unused gb port dropped) under the new phase generator,
   which matched to 3.81 mV at tt; the smaller control stays in the history (commit 07a1751).
+- **The 23 MOS control's read gain error came from a floating rd** (found later, cell_rw and
+  rail_start copies with 16 controls and the whole array). With rd passed from phr and pulled low
+  only by phrb, an unread cell's rd floats while phr is high, follows rout through the read nMOS's
+  overlap and kicks rinv through the bottom read switch: 15 such cells made −2.7 mV between reads
+  of 1.6 and 0.6 V. An nMOS on rsb holding rd low brought it to −0.045 mV (−0.053 mV with the
+  36 MOS control). The 4.0 mV spread of held V(T)−V(B) in cell_rw was mostly T's jump after
+  sampling, which the readout does not read (it reads B's charge: 0.5 mV); a stronger wt pull-down
+  (10/8 µm) flattened it to 1.1 mV. A 1 µm pMOS on en keeps a deselected cell's wtb at vdd when a
+  bench starts in RUN.
+- **The 25 MOS control so built held every cell_rw and skew_timing row at all five corners and
+  saved 23 % of the channel deck's time at ss (1,069 against 1,381 s), but was withdrawn again.**
+  With the drawn array and the merged readout it lost the held cell in rail_start at ff (vss
+  start) and fs (vdd start), 0.52 V off: the cell was rewritten to the bus level after the
+  operating point, which the 36 MOS control never does there. And it read the 1 V pulse's peak
+  about 0.5 to 1 mV lower at ss (write_pulse −5.08 against −4.01 mV; channel 5.56 against
+  5.10 mV), its wt and wtb passed from the phase lines joining the bus more slowly. It stays in the
+  history (merge of branch h-ctl3).
 - **In the smaller control, the held value depended on the level when the top pMOS opened last**
   (9.6 mV between 0.6 and 1.6 V): at 0.6 V the pMOS is already off, so T's jump depends on level.
   Fix there: wtb from ptb and wt inverted from it, so the nMOS opens last (1.25 mV).
