@@ -114,7 +114,7 @@ test or run that covers it, and its status in this tree. "Logic unit bench" is
      - ro_rst is on whenever no cell is being read, SLEEP and waits for rd_en included.
      - Logic unit bench: the readout is never out of reset with no cell selected. A read starting
        with vout at each rail is the rail_start deck (R10).
-     - Fixed in the logic; the rail-start read is not met (R10).
+     - Fixed in the logic; the rail-start read is met since R10's fix.
    * - R6
      - With N_READY = 80 the first usable samples are written after 2 µs, and the wake bench
        measures another setting.
@@ -157,10 +157,12 @@ test or run that covers it, and its status in this tree. "Logic unit bench" is
      - The read that starts with vout at a rail (R5) has no deck.
      - medium
      - benches/rail_start.sp reads a held cell with the real readout, phase generator and cell
-       control from vout at vdd, at vss and at the reset level (row rail_start_read).
+       control from vout at vdd, at vss and at the reset level (row rail_start_read). The readout
+       got window comparators on rinv that, some 55 ns after it leaves its working range outside a
+       read, tie stage1 to the mirror node and vout to vrefr, so the reset starts from the working
+       state (two earlier attempts and two more are in docs/failures.md).
      - rail_start at every corner.
-     - Not met: from vdd the read is volts off, from vss 0.24 to 6.2 mV off (docs/failures.md).
-       Listed in signoff/pending.
+     - Met: 0.07 to 0.30 mV over the five corners (rail_start, signoff sim at each corner).
    * - R11
      - A channel deck costs about 9.5 CPU minutes a simulated µs; CI took 6,339 of 7,200 s on 8
        cores and would not finish on 2.
