@@ -1,4 +1,4 @@
-* cell_rw: one sca_cellctl writing, holding and reading one sca_array cell
+* cell_rw: one sca_cellctl writing, holding and reading one storage cell on the array's buses
 .param vdd=3.3 vddl=1.2
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
@@ -69,12 +69,15 @@ Vrefr vrefr 0 1.1
 Rrout vrefr rout 10k
 Rrinv vrefr rinv 10k
 
-* array, cell 0 driven; cells 1-15 written with wbus until 1.8 ns, so that no plate
-* floats in the op, then held
+* the written cell, driven by the cell control: one sca_cell whose plates are bench nodes (a
+* probe inside the drawn array would reach only the nets that its extraction names)
+Xcw tw bw wbus vref rout rinv vdd vss wb0 wt0 wtb0 rd0 rdb0 sca_cell
+* the array on the same buses, all sixteen cells written with wbus until 1.8 ns, so that no
+* plate floats in the op, then held
 Vwoff woff 0 pwl(0 {vdd} 1n {vdd} 1.3n 0)
 Vwtboff wtboff 0 pwl(0 0 1.8n 0 2.1n {vdd})
 Vwtoff wtoff 0 pwl(0 {vdd} 1.8n {vdd} 2.1n 0)
-Xarr wbus vref rout rinv vdd vss wb0 wt0 wtb0 rd0 rdb0
+Xarr wbus vref rout rinv vdd vss woff wtoff wtboff vss vdd
 + woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd
 + woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd
 + woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd woff wtoff wtboff vss vdd
@@ -97,7 +100,7 @@ Vboff boff 0 1.1
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(wsel) v(rsel) v(xctl.sel) v(xctl.rs) v(wt0) v(xarr.t0) v(xarr.b0) v(wbus) v(vref)
+save v(wsel) v(rsel) v(xctl.sel) v(xctl.rs) v(wt0) v(tw) v(bw) v(wbus) v(vref)
 + v(vdd) v(vddl) i(vton) i(vbon) i(vboff)
 
 * write top resistance over the span, and B's leakage
@@ -134,7 +137,7 @@ meas tran dws_f trig v(wsel) val=$&vl fall=2 targ v(xctl.sel) val=$&vh fall=2
 meas tran drs_r trig v(rsel) val=$&vl rise=1 targ v(xctl.rs) val=$&vh rise=1
 meas tran drs_f trig v(rsel) val=$&vl fall=1 targ v(xctl.rs) val=$&vh fall=1
 meas tran tcl when v(wt0)=$&vh rise=2
-let vtb = v(xarr.t0) - v(xarr.b0)
+let vtb = v(tw) - v(bw)
 let vin = v(wbus) - v(vref)
 let tset = tcl + 20n
 let verr = -100

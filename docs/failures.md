@@ -197,6 +197,13 @@ spice/sca_array.spice).
   enclosure, so it looked for metal outside the pads. Fix: 0.2 µm via tiles inside 0.3 µm pads;
   `make layout` now fails unless Magic counts zero.
 
+- **The planted fault write_well_at_vdd crashed instead of failing its row** (CI sign-off of
+  commit 2515242). The patched schematic no longer matches the drawn array, so the extraction kept
+  Magic's own net names, and cell_rw's probe of cell 0's plates inside the array found no vector.
+  Fix: cell_rw writes a single sca_cell on the array's buses and probes its plates as bench nodes;
+  with the fault it reads 43.4 Ω at tt and 100.9 Ω at ss against 30 (signoff sim on a patched
+  copy).
+
 ## Channel decks
 - **A channel run took over two hours of CPU.** About 850 PSP devices, and with gear steps at
   reltol 1e-4 the solver took about 860 time points a clock cycle (median step 10 ps), at about
