@@ -21,27 +21,35 @@ line, so the charge it keeps does not depend on the signal. The channel has SLEE
 ## Results
 
 Every row at every corner, from the `signoff run` of `.ci/run` on a clean clone of commit
-eb1fc5e (22 Dec 2026, 3,943 s of wall time on 8 cores), schematic throughout: no layout is extracted yet. A row with mismatch samples
-shows the worst of its three fixed-seed samples; droop is at 85 °C at every corner. The status is
-signoff's own; rows not met are listed in `signoff/pending` with their reasons. The table is made
-by `measure/results_table.py` from that run's `spec/values.csv` and `spec/table.md`.
+2515242 (23 Dec 2026, 4,282 s of wall time on 8 cores). The storage array is drawn
+(`layout/sca_array.tcl`) and every deck that holds the array simulates its capacitance-only
+extraction: the channel, pedestal, droop, wake, noise, buffer, phase-generator and cell benches
+hold it, extracted, with the other blocks as schematics (signoff labels all of these "on the
+schematic"); the bias, readout and rail-start benches hold no array, only a single sca_cell. A
+row with mismatch samples shows the worst of its three fixed-seed samples; droop is at 85 °C at
+every corner. The status is signoff's own; rows not met are listed in `signoff/pending` with
+their reasons. The table is made by `measure/results_table.py` from that run's
+`spec/values.csv` and `spec/table.md`. In that run the planted fault write_well_at_vdd crashed
+its bench instead of failing its row (docs/failures.md); cell_rw was mended after it (commit
+a09a693, its rows re-run at every corner by `signoff sim`, the same figures) and the fault, on a
+patched copy, reads 43.4 Ω at tt against 30.
 
 | row | limit | tt | ss | ff | sf | fs | unit | status |
 |---|---|---|---|---|---|---|---|---|
-| channel writes a 40 MHz pulse train, holds it, reads back three samples per trigger (function_tt) | at most 5 | 2.059 |  |  |  |  | mV | met on the schematic |
-| the same, at every corner (function) | at most 5 | 2.059 | 4.915 | 0.5727 | 1.801 | 2.562 | mV | met on the schematic |
-| INL of the write-to-read transfer, 0.6 to 1.6 V, endpoint fit (inl) | at most 2 | 0.2484 | 0.3897 | 0.3319 | 0.1532 | 0.09821 | mV | met on the schematic |
-| added input-referred noise, estimate from .noise plus kT/C (noise) | at most 200 | 171.1 | 150.9 | 194.2 | 156.9 | 185 | uV | met on the schematic |
-| added input-referred noise, stretch (noise_stretch) | at most 150 | 171.1 | 150.9 | 194.2 | 156.9 | 185 | uV | missed on the schematic (stretch) |
-| cell-to-cell pedestal sigma over 16 cells, untrimmed, fixed-seed mismatch (pedestal_sigma) | at most 0.5 | 0.25 | 0.1528 | 0.2785 | 0.2264 | 0.243 | mV | met on the schematic |
-| cell-to-cell pedestal sigma, stretch (pedestal_sigma_stretch) | at most 0.25 | 0.25 | 0.1528 | 0.2785 | 0.2264 | 0.243 | mV | missed on the schematic (stretch) |
-| settling of a 1.0 V change, 20 ns after the top switch closes (settling) | at most 0.5 | 0.03397 | 0.1509 | 0.04942 | 0.02361 | 0.05977 | mV | met on the schematic |
-| hold droop over 1 us at 85 C (droop) | at most 0.5 | 0.1782 | 0.2617 | 0.1352 | 0.006114 | 0.2033 | mV | met on the schematic |
+| channel writes a 40 MHz pulse train, holds it, reads back three samples per trigger (function_tt) | at most 5 | 2.86 |  |  |  |  | mV | met on the schematic |
+| the same, at every corner (function) | at most 5 | 2.86 | 4.654 | 2.077 | 2.484 | 3.676 | mV | met on the schematic |
+| INL of the write-to-read transfer, 0.6 to 1.6 V, endpoint fit (inl) | at most 2 | 0.5581 | 0.4224 | 0.4767 | 0.5416 | 0.6117 | mV | met on the schematic |
+| added input-referred noise, estimate from .noise plus kT/C (noise) | at most 200 | 174.8 | 153.8 | 198.7 | 160.9 | 188.2 | uV | met on the schematic |
+| added input-referred noise, stretch (noise_stretch) | at most 150 | 174.8 | 153.8 | 198.7 | 160.9 | 188.2 | uV | missed on the schematic (stretch) |
+| cell-to-cell pedestal sigma over 16 cells, untrimmed, fixed-seed mismatch (pedestal_sigma) | at most 0.5 | 0.3369 | 0.2566 | 0.3425 | 0.3153 | 0.3278 | mV | met on the schematic |
+| cell-to-cell pedestal sigma, stretch (pedestal_sigma_stretch) | at most 0.25 | 0.3369 | 0.2566 | 0.3425 | 0.3153 | 0.3278 | mV | missed on the schematic (stretch) |
+| settling of a 1.0 V change, 20 ns after the top switch closes (settling) | at most 0.5 | 0.034 | 0.08499 | 0.1297 | 0.04811 | 0.03608 | mV | met on the schematic |
+| hold droop over 1 us at 85 C (droop) | at most 0.5 | 0.4052 | 0.4235 | 0.4566 | 0.4511 | 0.4112 | mV | met on the schematic |
 | wake-up from SLEEP to a pedestal within 1 mV of settled (wake) | at most 2 | 0.4605 | 0.4855 | 0.4605 | 0.4605 | 0.4605 | us | met on the schematic |
-| RUN power, both supplies (power_run) | at most 8 | 7.244 |  |  |  |  | mW | met on the schematic |
-| SLEEP current, both supplies (reported) (sleep_current) | no limit | 1.068 | 0.8246 | 1.706 | 0.8667 | 1.339 | uA | measured on the schematic (stretch) |
-| input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 70.73 | 78.6 | 62.64 | 72.51 | 68.88 | deg | met on the schematic |
-| readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 72.78 | 79.14 | 66.07 | 75.96 | 69.28 | deg | met on the schematic |
+| RUN power, both supplies (power_run) | at most 8 | 7.617 |  |  |  |  | mW | met on the schematic |
+| SLEEP current, both supplies (reported) (sleep_current) | no limit | 1.069 | 0.826 | 1.699 | 0.8703 | 1.34 | uA | measured on the schematic (stretch) |
+| input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 69.05 | 77.29 | 60.55 | 70.72 | 67.25 | deg | met on the schematic |
+| readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 72.62 | 78.98 | 65.92 | 75.8 | 69.13 | deg | met on the schematic |
 | beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.04624 | 0.0473 | 0.04432 | 0.04257 | 0.04941 | us | met on the schematic |
 | real-number model against the transistor channel at five input levels (model_agreement) | at most 1 |  |  |  |  |  | mV | not measured |
 | self-checking logic bench around the model: failures (logic_bench) | at most 0 |  |  |  |  |  |  | not measured |
@@ -56,18 +64,25 @@ by `measure/results_table.py` from that run's `spec/values.csv` and `spec/table.
 | the logic's unit testbench: selects never overlap, no read outside busy, refusals as specified (ctrl_unit_failures) | at most 0 | 0 |  |  |  |  |  | met |
 | the logic's unit testbench: checks made (ctrl_unit_checks) | at least 1000 | 1.685e+04 |  |  |  |  |  | met |
 | phase generator: pb falls within 2 ns of the clock's rising edge (skew_delay) | at most 2 | 1.019 | 1.351 | 0.887 | 1.185 | 1.098 | ns | met on the schematic |
-| phase generator: the top switch opens 0.5 to 1.2 ns after the bottom switch (skew_skew) | at least 0.5, at most 1.2 | 0.8518 | 0.9987 | 0.7508 | 0.7861 | 0.9686 | ns | met on the schematic |
-| phase generator: switches stay open 2.5 to 3.5 ns, so every cell tracks at least 20 ns (skew_gap) | at least 2.5, at most 3.5 | 3.071 | 3.191 | 2.952 | 3.046 | 3.151 | ns | met on the schematic |
+| phase generator: the top switch opens 0.5 to 1.2 ns after the bottom switch (skew_skew) | at least 0.5, at most 1.2 | 0.8519 | 0.9988 | 0.7509 | 0.7862 | 0.9686 | ns | met on the schematic |
+| phase generator: switches stay open 2.5 to 3.5 ns, so every cell tracks at least 20 ns (skew_gap) | at least 2.5, at most 3.5 | 3.071 | 3.19 | 2.952 | 3.046 | 3.151 | ns | met on the schematic |
 | phase generator: reset drive and read phase never overlap, at least 1 ns apart (skew_break_before_make) | at least 1 | 2.417 | 3.695 | 1.516 | 3.238 | 1.717 | ns | met on the schematic |
 | bias: SLEEP leaves it at zero current (bias_in_sleep) | at most 1 | 0.001476 | 0.001175 | 0.001927 | 0.001193 | 0.001837 | uA | met on the schematic |
 | write top switch: R_top flat within 30 ohm over 0.6 to 1.6 V (write_switch_flatness) | at most 30 | 10.81 | 20.06 | 18.13 | 12.09 | 9.068 | ohm | met on the schematic |
 | a cell's bottom plate leaks at most 50 pA (cell_leakage) | at most 50 | 1.109 | 1.101 | 1.149 | 1.101 | 1.148 | pA | met on the schematic |
 | cell control: select level shifters within 5 ns (select_shifter_delay) | at most 5 | 0.5325 | 0.6913 | 0.481 | 0.5843 | 0.652 | ns | met on the schematic |
-| buffer in SLEEP: leakage only, at least 1 us after pd rises (buffer_sleep_current) | at most 100 | 9.84 | 9.384 | 19.96 | 10.63 | 11.62 | nA | met on the schematic |
-| buffer's write bus back within 1 mV of its level after pd falls, the plan's 0.5 us for the amplifiers (buffer_wake) | at most 0.5 | 0.3536 | 0.4865 | 0.2397 | 0.3832 | 0.3155 | us | met on the schematic |
-| readout in SLEEP: leakage only, at least 1 us after pd rises (readout_sleep_current) | at most 100 | 0.2707 | 0.205 | 4.397 | 0.3279 | 0.6206 | nA | met on the schematic |
-| readout back within 1 mV of its reset level after pd falls (readout_wake) | at most 250 | 89.53 | 111.2 | 76.97 | 86.92 | 93.34 | ns | met on the schematic |
-| a read that starts with vout at either rail gives the same sample (rail_start_read) | at most 0.5 | 1774 | 2463 | 944.3 | 2657 | 698.2 | mV | missed on the schematic |
+| buffer in SLEEP: leakage only, at least 1 us after pd rises (buffer_sleep_current) | at most 100 | 9.791 | 9.683 | 20.12 | 10.64 | 12.01 | nA | met on the schematic |
+| buffer's write bus back within 1 mV of its level after pd falls, the plan's 0.5 us for the amplifiers (buffer_wake) | at most 0.5 | 0.3527 | 0.4915 | 0.2422 | 0.3869 | 0.313 | us | met on the schematic |
+| readout in SLEEP: leakage only, at least 1 us after pd rises (readout_sleep_current) | at most 100 | 0.4364 | 0.3535 | 4.727 | 0.5006 | 0.8083 | nA | met on the schematic |
+| readout back within 1 mV of its reset level after pd falls (readout_wake) | at most 250 | 89.43 | 111.3 | 76.95 | 87.01 | 93.56 | ns | met on the schematic |
+| a read that starts with vout at either rail gives the same sample (rail_start_read) | at most 0.5 | 0.162 | 0.298 | 0.0786 | 0.147 | 0.176 | mV | met on the schematic |
+
+The drawn array alone (`signoff/sca_array.toml`, same run: SIGNOFF PASS, kit DRC clean, LVS
+matched, planted fault array_rinv_via_missing caught by LVS):
+
+| row | limit | tt | ss | ff | sf | fs | unit | status |
+|---|---|---|---|---|---|---|---|---|
+| coupling from wbus to rinv while a cell is read, through the wiring and the held cells (wbus_rinv_coupling) | at most 1 | 0.658 to 0.692 over the five corners (worst sf) | | | | | fF | met, extracted |
 
 SLEEP current is taken over the last 0.1 µs of a SLEEP that has lasted 1.04 µs. Both amplifiers
 power down on pdh and the phase generator stops the clock, so what remains is leakage. The
@@ -107,13 +122,12 @@ run by hand, one bench and corner at a time.
 ### CPU time
 
 A channel-level deck is the unit of CI's time. In the sign-off behind the results above, ngspice's analysis time
-summed from the run logs was 493 CPU minutes: the 15 pedestal runs took 256 (17 minutes each
-for 3.06 µs), the five channel runs 114 (23 minutes each for 3.54 µs), droop 66 and wake 55, and
-every block bench together under 3; the phase generator's, the cell's and the planted fault's
-benches printed no analysis time in that run and are left out of the sum (a few minutes). With
-eight decks side by side a channel-level deck costs about 6.4 CPU minutes a simulated µs. So the
-aim of 200 CPU minutes is not met: the whole run needs about 66 minutes on 8 cores, but on a
-2-core machine it would take about four hours and miss CI's two hours.
+summed from the run logs was 550 CPU minutes (558 for every process of the run): the 15 pedestal
+runs took 270 (18 minutes each for 3.06 µs), the five channel runs 119, droop 73, wake 62, the
+phase generator's bench 17 and every other bench together under 9. With eight decks side by side
+a channel-level deck costs about 6.6 CPU minutes a simulated µs. So the aim of 200 CPU minutes is
+not met: the whole run took 71 minutes on 8 cores (below the 6,000 s asked for), but on a 2-core
+machine it would take over four hours and miss CI's two hours.
 
 Where the time goes, from `rusage all` on the first 700 ns of the tt channel deck (tree of
 commit ffbc7ca, about 850 PSP devices, ngspice alone on the machine): 6,050 accepted and 2,221
