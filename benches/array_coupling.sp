@@ -30,7 +30,6 @@ Xa wbus vref rout rinv vdd 0
 + sca_array
 
 .control
-set wr_singlescale
 ac lin 1 1meg 1meg
 let cpl = abs(imag(i(vrinv))) / (2 * pi * 1e6) * 1e15
 echo "wbus_rinv_ff = $&cpl"

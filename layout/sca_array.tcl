@@ -17,7 +17,6 @@
 # Sizes are those of spice/sca_array.spice, finger for finger. Units are um.
 
 set TILE_W 28.0
-set TILE_H 74.0
 set OX 0.0
 
 proc um {v} { return "[format %.3f $v]um" }

@@ -1,6 +1,5 @@
 """Draw the array's layout (build/layout/sca_array.gds, from layout/sca_array.tcl) as
-docs/sca_array_layout.png with the kit's layer colours: the whole row, and one cell beside
-its neighbours. Run with the Python that has the klayout module: $PYTHON_EXE -m measure.plot_layout
+docs/sca_array_layout.png with the kit's layer colours: the left dummy and cells 0 to 2. Run with the Python that has the klayout module: $PYTHON_EXE -m measure.plot_layout
 """
 import os
 import sys

@@ -59,11 +59,11 @@ T {pull-up 56x MB (0.56 mA tt): second pole for PM at the higher GBW; class-AB t
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=41.0e-6 l=41.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=p33 lab=comp}
 C {lab_pin.sym} 800 130 0 0 {name=p34 lab=stage1}
-T {Miller 2.5 pF: on the drawn bus the 1 V pulse's peak reads 4.0 mV low at ss (5.5 with 2.8 pF); 2.34 pF would take the noise at ff past 200 uV and PM at ff under 60} 840 50 0 0 0.2 0.2 {}
+T {Miller 2.5 pF: on the drawn bus with a 64x tail the 1 V pulse's peak read 4.0 mV low at ss (5.5 with 2.8 pF); 2.34 pF would take the noise at ff past 200 uV and PM at ff under 60} 840 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 0 {name=p35 lab=wbus}
 C {lab_pin.sym} 800 -70 0 0 {name=p36 lab=comp}
-T {about 0.3 kOhm, near 1/gm2 of the smaller output stage; its noise goes as kT Rz gm2/CL; 1.05 sq keeps PM at ff above 61 deg with 2.5 pF} 840 -150 0 0 0.2 0.2 {}
+T {about 0.3 kOhm, near 1/gm2 of the smaller output stage; its noise goes as kT Rz gm2/CL; 1.05 sq keeps PM at ff above 60.5 deg with 2.5 pF and the 74x tail} 840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cb model=cap_cmim w=20.2e-6 l=20.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=p37 lab=pgate}
 C {lab_pin.sym} 1400 30 0 0 {name=p38 lab=stage1}
