@@ -124,9 +124,25 @@ let added = sqrt(everything^2 - source^2)
 set track_uv = "$&added"
 set source_uv = "$&source"
 
+* input-referred spectra for the datasheet, the shaper's 1 kohm apart. noise leaves
+* its spectrum in the plot before its totals
+set totals = $curplot
+setplot previous
+set spectra = $curplot
+let track_density = sqrt(onoise_spectrum^2 - onoise_rs^2)/$track_gain
+let source_density = onoise_rs/$track_gain
+setplot $totals
+
 noise v(vout) vcell dec 20 1k 10G
 let added = onoise_total/$read_gain
 set read_uv = "$&added"
+set totals = $curplot
+setplot previous
+let read_density = onoise_spectrum/$read_gain
+set read_spectrum = $curplot
+setplot $spectra
+let read_density = {$read_spectrum}.read_density
+setplot $totals
 
 * reset kT/C: the charge frozen on rinv, sqrt(kT Cp), appears over the 1 pF cell
 let reset = sqrt(1.380649e-23*$kelvin*$cp_rinv)/1p
@@ -143,6 +159,9 @@ if $failed = 0
   echo "reset_uv = $&reset_uv"
   echo "source_uv = $&source_uv"
   echo "total_uv = $&total_uv"
+  setplot $spectra
+  set filetype=binary
+  write noise_spectra.raw track_density source_density read_density
 else
   echo "noise: a check failed, no figures"
 end

@@ -153,14 +153,19 @@ def analyse(w, plan):
     }
 
 
-def endpoint_inl(x, y):
-    """Largest distance of y from the line through its two extreme points in x."""
+def endpoint_residual(x, y):
+    """y less the line through its two extreme points in x, point by point."""
     x, y = np.asarray(x, float), np.asarray(y, float)
     low, high = np.argmin(x), np.argmax(x)
     if x[high] - x[low] < 0.5:
         raise MeasureError("the staircase spans less than 0.5 V")
     line = y[low] + (x - x[low]) * (y[high] - y[low]) / (x[high] - x[low])
-    return float(np.max(np.abs(y - line)))
+    return y - line
+
+
+def endpoint_inl(x, y):
+    """Largest distance of y from the line through its two extreme points in x."""
+    return float(np.max(np.abs(endpoint_residual(x, y))))
 
 
 def load(raw_path, names=None):

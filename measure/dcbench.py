@@ -16,13 +16,18 @@ SETTLED_READS = 6          # the last reads define the settled pedestal
 SETTLED_SPAN = 0.5e-6
 
 
-def pedestal(w, plan):
+def cell_pedestals(w, plan):
+    """Each cell's pedestal (V), read less the DC level, averaged over its reads; cells 0 to 15."""
     rows = read_table(w, plan)
     offset = rows["value"] - plan["level"]
     cells = sorted(set(rows["cell"].tolist()))
     if cells != list(range(16)):
         raise MeasureError(f"reads cover cells {cells}, not all sixteen")
-    per_cell = np.array([offset[rows["cell"] == c].mean() for c in range(16)])
+    return np.array([offset[rows["cell"] == c].mean() for c in range(16)])
+
+
+def pedestal(w, plan):
+    per_cell = cell_pedestals(w, plan)
     return {"sigma_mv": float(np.std(per_cell, ddof=1) * 1e3), "mean_mv": float(per_cell.mean() * 1e3),
             "spread_mv": float(np.ptp(per_cell) * 1e3)}
 

@@ -21,6 +21,11 @@ def test_pedestal_sigma_of_known_cells():
     assert f["mean_mv"] == pytest.approx(5.0, abs=1e-3)
 
 
+def test_cell_pedestals_in_cell_order():
+    values = np.linspace(-1e-3, 1e-3, 16)[::-1] + 2e-3
+    assert dcbench.cell_pedestals(*pedestals(values)) == pytest.approx(values, abs=1e-6)
+
+
 def test_pedestal_scales_with_the_spread():
     values = np.linspace(-1e-3, 1e-3, 16)
     single = dcbench.pedestal(*pedestals(values))["sigma_mv"]
