@@ -82,7 +82,7 @@ def spectra(path):
     """The noise deck's input-referred densities, every vector present."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"no {path}: the noise deck writes it from this commit on")
+        raise MeasureError(f"no {path}: benches/noise.sp writes it, a run of an older deck has none")
     waves = raw.read(path)
     missing = [name for name in SPECTRA if name not in waves]
     if missing:

@@ -82,7 +82,7 @@ def test_spectra_missing_a_vector_fail(tmp_path):
 
 
 def test_spectra_missing_file_fails(tmp_path):
-    with pytest.raises(MeasureError, match="noise deck"):
+    with pytest.raises(MeasureError, match="older deck"):
         plot_datasheet.spectra(tmp_path / "none.raw")
 
 

@@ -1,0 +1,231 @@
+# turnstile-sca datasheet
+
+turnstile-sca is one channel of a 40 MHz switched-capacitor analog memory, a hard macro on IHP
+SG13G2 for a silicon-strip calorimeter readout. It writes the shaper's output into sixteen 1 pF
+cells in turn, one cell a clock cycle. A level-1 trigger holds three samples (before, at and
+after the pulse peak, a pin-set latency back), and a flip-around amplifier reads each of them to
+vout for the ADC. Sampling is bottom-plate, so the charge a cell keeps does not depend on the
+signal. The logic runs at 1.2 V and the analog at 3.3 V. In SLEEP only leakage is drawn.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| analog supply vdd | 3.3 V (3.0 to 3.6 V) |
+| logic supply vddl | 1.2 V (1.08 to 1.32 V) |
+| temperature | −30 to 85 °C |
+| input vin | 0.6 to 1.6 V, the shaper's output through its 1 kΩ |
+| references vref, vrefr | 1.10 V each, from one source (the benches use 50 Ω) |
+| clock | 40 MHz, 50 % duty (the benches use 0.5 ns edges) |
+| load on vout | 2 pF (the ADC's input) |
+
+## Pins
+
+The ports are those of the `turnstile` subcircuit (`spice/turnstile.spice`); the logic pins
+belong to `sca_ctrl` (`rtl/sca_ctrl.sv`).
+
+| pin | dir | domain | function |
+|---|---|---|---|
+| vin | in | vdd | signal input, 0.6 to 1.6 V |
+| vref | in | vdd | reference for the cells' bottom switches only, 1.10 V; 10 pF of MIM decouple it on the macro |
+| vrefr | in | vdd | the same reference for the readout's (+) input; no switch current flows in it |
+| vout | out | vdd | the sample being read; the readout's reset level (vrefr) between reads |
+| clk | in | vddl | 40 MHz clock; stopped inside the macro in SLEEP |
+| rst_n | in | vddl | asynchronous reset, active low, to SLEEP; hold it low until both supplies are in range |
+| run | in | vddl | 1 for RUN, 0 for SLEEP; taken at the rising edge of clk |
+| trig | in | vddl | level-1 trigger, high for one cycle, taken at the rising edge |
+| lat0 to lat3 | in | vddl | latency L in clock cycles, codes 4 to 12; lower codes act as 4 and higher ones as 12 |
+| rd_en | in | vddl | the ADC can take a sample; a read slot starts only at a rising edge with rd_en high |
+| rd_valid | out | vddl | vout has settled; the ADC samples vout as rd_valid falls |
+| rd_addr0 to rd_addr3 | out | vddl | the cell being read, for a per-cell pedestal correction |
+| rd_idx0, rd_idx1 | out | vddl | which of the three samples is being read: 0 before the peak, 1 at it, 2 after it |
+| busy | out | vddl | a trigger is held or being read |
+| ready | out | vddl | the wake-up count has elapsed; triggers are taken from now on |
+| trig_lost | out | vddl | high for one cycle after a trigger was refused |
+| vdd, vddl, vss | supply | | analog supply, logic supply, common ground |
+
+The logic pins are CMOS levels of vddl. The benches change the inputs 2 ns after a falling
+edge, half a cycle away from the edge that takes them. The logic's setup and hold times will
+come from the flow (see the end of the results).
+
+## Timing
+
+### Writing
+
+In RUN the logic puts the next free cell on its write select at every falling edge of clk. That
+cell tracks vin through the input buffer for about 20 ns, and at the next rising edge its bottom
+switch opens (1.0 ns after the edge at tt, at most 1.35 ns at ss) and then its top switch, 0.75
+to 1.0 ns later. The value kept is vin at the rising edge, to within the aperture delay fitted
+in the channel runs (−0.25 to +0.20 ns over the five corners). We call the sample taken at
+rising edge n s(n). The write pointer skips cells that are held for a trigger or being read.
+
+### Triggers and latency
+
+A trigger taken at rising edge T holds the cells of s(T−L−1), s(T−L) and s(T−L+1), where L is
+read from lat at that edge. The latency sets how far back the peak sample lies, so L is chosen
+to match the shaper's peaking time and the trigger's own latency. With rd_en high the three
+samples are read in three four-cycle slots, and the ADC samples them at rising edges T+4, T+8
+and T+12 (100, 200 and 300 ns after the trigger). busy rises at T and falls at T+12½; the next
+trigger can be taken from edge T+13. While rd_en is low the held cells wait; a slot that has
+begun always runs to its end.
+
+A trigger is refused, and trig_lost goes high for the following cycle, in these cases:
+
+- the channel is in SLEEP, or ready is still low;
+- another trigger is held or being read (busy is high);
+- one of its three samples was written before ready rose;
+- one of its three samples has been overwritten, or its cell already selected for a newer
+  sample. While three cells are held the pointer cycles through the other thirteen, so a
+  trigger with a latency of 11 or 12 that comes right after a readout which rd_en held back for
+  20 cycles or more can find its oldest sample gone.
+
+### Read slot
+
+Each read takes four cycles, counted from the rising edge that starts its slot (the trigger's
+edge, or the last edge of the previous slot). The readout sits in reset, at unity gain with vout
+at vrefr, until the middle of cycle 1. The cell's bottom plate then joins the amplifier's
+inverting input and its top plate the output, so that vout becomes the written voltage plus the
+channel's pedestal, whatever the cell's capacitance. vout has two cycles to settle before
+rd_valid rises. The cell stays connected half a cycle after the ADC samples it, so vout holds
+still across the sampling edge.
+
+| time in the slot (cycles) | clk | event | vout |
+|---|---|---|---|
+| 0 | rise | the slot starts | the previous sample, until ½ |
+| ½ | fall | the previous cell is released, the readout resets | returns to vrefr |
+| 1 | rise | the cell's read select rises; rd_addr and rd_idx change | vrefr |
+| 1½ | fall | the readout leaves reset; the read switches close at least 1 ns later (1.5 to 3.7 ns) | moves to the sample |
+| 3½ | fall | rd_valid rises | settled (within 1 mV by cycle 3 in the tt run) |
+| 4 | rise | rd_valid falls and the ADC samples vout; the next slot starts | the sample |
+| 4½ | fall | the cell is released and the readout resets | returns to vrefr |
+
+Because vout reproduces the written voltage from the two references, a difference between vref
+and vrefr appears at vout one for one; both pins must come from the same source.
+
+## SLEEP and RUN
+
+rst_n low puts the channel in SLEEP at once, and run low does so at the next rising edge. In
+SLEEP the bias, the buffer and the readout are powered down, the phase generator stops the
+clock inside the macro, every select is low, held triggers and reads are dropped, and ready is
+low. The supplies then draw only leakage: 0.83 to 1.70 µA for both together over the corners.
+
+When run rises, the logic takes it at the next rising edge, and ready rises at the 74th rising
+edge that sees run high (N_READY = 74). That is 1.825 µs after the first of those edges, and at
+most 1.85 µs after run rises. Triggers are taken only for samples written after ready. The
+analog has woken long before. In the wake bench the pedestal is within 1 mV of its settled value
+0.46 to 0.49 µs after run, and the first three samples that the logic accepts are written by
+1.935 µs after run, the first of them at least 1.4 µs after the pedestal has settled.
+
+## Results
+
+Every row of the specification's limits and every row of the project's own, at every corner,
+from the CI sign-off of 2515242 (the `signoff run` of a clean clone of that commit). A row with
+mismatch samples shows the worst of its three fixed seeds, and droop is taken at 85 °C at every
+corner. The netlist column says what the row's runs simulated. Extracted means that the deck
+holds the drawn array, as a capacitance-only extraction, with the other blocks as schematics;
+schematic means that the deck has no array, at most a single storage cell; logic means the
+logic alone in Icarus. The status is signoff's own, which names every figure of this
+configuration "on the schematic" whatever its decks held. The table is written by
+`python3 -m measure.results_table signoff/turnstile.toml SPEC_DIR --netlist`.
+
+| row | limit | tt | ss | ff | sf | fs | unit | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|
+| channel writes a 40 MHz pulse train, holds it, reads back three samples per trigger (function_tt) | at most 5 | 2.86 |  |  |  |  | mV | extracted | met on the schematic |
+| the same, at every corner (function) | at most 5 | 2.86 | 4.654 | 2.077 | 2.484 | 3.676 | mV | extracted | met on the schematic |
+| INL of the write-to-read transfer, 0.6 to 1.6 V, endpoint fit (inl) | at most 2 | 0.5581 | 0.4224 | 0.4767 | 0.5416 | 0.6117 | mV | extracted | met on the schematic |
+| added input-referred noise, estimate from .noise plus kT/C (noise) | at most 200 | 174.8 | 153.8 | 198.7 | 160.9 | 188.2 | uV | extracted | met on the schematic |
+| added input-referred noise, stretch (noise_stretch) | at most 150 | 174.8 | 153.8 | 198.7 | 160.9 | 188.2 | uV | extracted | missed on the schematic (stretch) |
+| cell-to-cell pedestal sigma over 16 cells, untrimmed, fixed-seed mismatch (pedestal_sigma) | at most 0.5 | 0.3369 | 0.2566 | 0.3425 | 0.3153 | 0.3278 | mV | extracted | met on the schematic |
+| cell-to-cell pedestal sigma, stretch (pedestal_sigma_stretch) | at most 0.25 | 0.3369 | 0.2566 | 0.3425 | 0.3153 | 0.3278 | mV | extracted | missed on the schematic (stretch) |
+| settling of a 1.0 V change, 20 ns after the top switch closes (settling) | at most 0.5 | 0.034 | 0.08499 | 0.1297 | 0.04811 | 0.03608 | mV | extracted | met on the schematic |
+| hold droop over 1 us at 85 C (droop) | at most 0.5 | 0.4052 | 0.4235 | 0.4566 | 0.4511 | 0.4112 | mV | extracted | met on the schematic |
+| wake-up from SLEEP to a pedestal within 1 mV of settled (wake) | at most 2 | 0.4605 | 0.4855 | 0.4605 | 0.4605 | 0.4605 | us | extracted | met on the schematic |
+| RUN power, both supplies (power_run) | at most 8 | 7.617 |  |  |  |  | mW | extracted | met on the schematic |
+| SLEEP current, both supplies (reported) (sleep_current) | no limit | 1.069 | 0.826 | 1.699 | 0.8703 | 1.34 | uA | extracted | measured on the schematic (stretch) |
+| input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 69.05 | 77.29 | 60.55 | 70.72 | 67.25 | deg | extracted | met on the schematic |
+| readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 72.62 | 78.98 | 65.92 | 75.8 | 69.13 | deg | schematic | met on the schematic |
+| beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.04624 | 0.0473 | 0.04432 | 0.04257 | 0.04941 | us | schematic | met on the schematic |
+| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 |  |  |  |  |  | mV |  | not measured |
+| self-checking logic bench around the model: failures (logic_bench) | at most 0 |  |  |  |  |  |  |  | not measured |
+| self-checking logic bench around the model: checks made (logic_checks) | at least 30 |  |  |  |  |  |  |  | not measured |
+| reset test in Icarus: outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  |  | logic | met |
+| logic through the kit's stock OpenROAD flow: routing violations (flow_violations) | at most 0 |  |  |  |  |  |  |  | not measured |
+| logic: worst setup or hold slack at the slow corner, 5% derate (flow_slack_slow) | at least 0 |  |  |  |  |  | ns |  | not measured |
+| logic: worst setup or hold slack at the fast corner, 5% derate (flow_slack_fast) | at least 0 |  |  |  |  |  | ns |  | not measured |
+| each read comes from the cell that the logic wrote its sample into (channel_cells) | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted | met on the schematic |
+| with the shipped wake-up count, the first samples the logic accepts are written within 2 us of run (wake_shipped) | at most 2 | 1.935 | 1.935 | 1.935 | 1.935 | 1.935 | us | extracted | met on the schematic |
+| and the pedestal is within 1 mV of settled before the first of them is written (wake_shipped_settled) | at least 0 | 1.425 | 1.4 | 1.425 | 1.425 | 1.425 | us | extracted | met on the schematic |
+| the logic's unit testbench: selects never overlap, no read outside busy, refusals as specified (ctrl_unit_failures) | at most 0 | 0 |  |  |  |  |  | logic | met |
+| the logic's unit testbench: checks made (ctrl_unit_checks) | at least 1000 | 1.685e+04 |  |  |  |  |  | logic | met |
+| phase generator: pb falls within 2 ns of the clock's rising edge (skew_delay) | at most 2 | 1.019 | 1.351 | 0.887 | 1.185 | 1.098 | ns | extracted | met on the schematic |
+| phase generator: the top switch opens 0.5 to 1.2 ns after the bottom switch (skew_skew) | at least 0.5, at most 1.2 | 0.8519 | 0.9988 | 0.7509 | 0.7862 | 0.9686 | ns | extracted | met on the schematic |
+| phase generator: switches stay open 2.5 to 3.5 ns, so every cell tracks at least 20 ns (skew_gap) | at least 2.5, at most 3.5 | 3.071 | 3.19 | 2.952 | 3.046 | 3.151 | ns | extracted | met on the schematic |
+| phase generator: reset drive and read phase never overlap, at least 1 ns apart (skew_break_before_make) | at least 1 | 2.417 | 3.695 | 1.516 | 3.238 | 1.717 | ns | extracted | met on the schematic |
+| bias: SLEEP leaves it at zero current (bias_in_sleep) | at most 1 | 0.001476 | 0.001175 | 0.001927 | 0.001193 | 0.001837 | uA | schematic | met on the schematic |
+| write top switch: R_top flat within 30 ohm over 0.6 to 1.6 V (write_switch_flatness) | at most 30 | 10.81 | 20.06 | 18.13 | 12.09 | 9.068 | ohm | extracted | met on the schematic |
+| a cell's bottom plate leaks at most 50 pA (cell_leakage) | at most 50 | 1.109 | 1.101 | 1.149 | 1.101 | 1.148 | pA | extracted | met on the schematic |
+| cell control: select level shifters within 5 ns (select_shifter_delay) | at most 5 | 0.5325 | 0.6913 | 0.481 | 0.5843 | 0.652 | ns | extracted | met on the schematic |
+| buffer in SLEEP: leakage only, at least 1 us after pd rises (buffer_sleep_current) | at most 100 | 9.791 | 9.683 | 20.12 | 10.64 | 12.01 | nA | extracted | met on the schematic |
+| buffer's write bus back within 1 mV of its level after pd falls, the plan's 0.5 us for the amplifiers (buffer_wake) | at most 0.5 | 0.3527 | 0.4915 | 0.2422 | 0.3869 | 0.313 | us | extracted | met on the schematic |
+| readout in SLEEP: leakage only, at least 1 us after pd rises (readout_sleep_current) | at most 100 | 0.4364 | 0.3535 | 4.727 | 0.5006 | 0.8083 | nA | schematic | met on the schematic |
+| readout back within 1 mV of its reset level after pd falls (readout_wake) | at most 250 | 89.43 | 111.3 | 76.95 | 87.01 | 93.56 | ns | schematic | met on the schematic |
+| a read that starts with vout at either rail gives the same sample (rail_start_read) | at most 0.5 | 0.162 | 0.298 | 0.0786 | 0.147 | 0.176 | mV | schematic | met on the schematic |
+
+The two stretch rows, noise and pedestal sigma, are missed at every corner. Two rows are met
+with little margin at ff: the noise (198.7 µV of 200) and the buffer's phase margin (60.55° of
+60). RUN power is a row at typical only; the channel runs of the same sign-off draw 5.18 mW at
+ss, 11.34 mW at ff, 7.92 mW at sf and 7.48 mW at fs.
+
+The drawn array is also judged alone (`signoff/sca_array.toml`), in the same sign-off, with kit
+DRC clean and LVS matched:
+
+| row | limit | tt | ss | ff | sf | fs | unit | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|
+| coupling from wbus to rinv while a cell is read, through the wiring and the held cells (1 fF moves vout 1 mV per volt of wbus) (wbus_rinv_coupling) | at most 1 | 0.6832 | 0.6602 | 0.6871 | 0.692 | 0.6581 | fF | extracted | met |
+
+### Real-number model, logic bench and flow
+
+**To be completed.** The rows model_agreement, logic_bench, logic_checks, flow_violations,
+flow_slack_slow and flow_slack_fast were not measured in this run: the real-number model of the
+channel, the logic's self-checking bench around it and the logic's run through the kit's
+OpenROAD flow are not built yet. Their figures, and the logic's setup and hold times at its
+pins, go here.
+
+## Curves
+
+The transfer at the nine staircase levels, at each corner, from the channel runs of the CI
+sign-off of 2515242. The top panel shows the read value less the written level, that is the
+channel's pedestal and gain error; the written level is the shaper's output at the sampling
+instant that the trigger and latency predict. The bottom panel shows the INL to the endpoint
+line, at most 0.61 mV (fs).
+
+![read value less written level, and INL](../docs/transfer_inl.png)
+
+Each cell's pedestal, read less the DC input of 1.1 V, for 16 cells, three mismatch seeds and
+five corners, from the pedestal runs of the same sign-off. On the left as read, on the right
+less its own run's mean. The mismatch draw moves the whole channel by −3.3 to +5.0 mV over these
+15 runs, a seed giving much the same offset at every corner, while the cells spread about their
+run's mean with a sigma of 0.21 to 0.34 mV. A per-cell correction indexed by rd_addr can remove
+the cells' part; the common part is an offset of the channel.
+
+![cell pedestals](../docs/pedestal_cells.png)
+
+The input-referred noise density at tt in the track (write) configuration, less the shaper's
+1 kΩ, and in the read configuration, from `.noise` between 1 kHz and 10 GHz. The curves come
+from `signoff sim signoff/turnstile.toml noise --corner tt` at commit 58d62b0, whose noise bench
+writes its spectra; its figures equal those of the CI sign-off at tt (track 121.9 µV, read
+116.5 µV, total 174.8 µV). The reset kT/C frozen on rinv (45.9 µV at tt) is added to the total
+and is not in the curves, and the shaper's 1 kΩ (dashed) is the source's, not the channel's.
+ngspice has no periodic noise analysis, so the figure of this clocked circuit is an estimate.
+In this bench ideal 10 µA sinks bias the amplifiers in place of sca_bias.
+
+![input-referred noise density](../docs/noise_spectrum.png)
+
+The channel at typical, in the same sign-off: the shaper's output and every sample read back at
+the instant its trigger and the latency predict, and each read's error after the fitted aperture
+delay and pedestal.
+
+![channel at typical](../docs/channel_tt.png)
+
+The curves are drawn by `python3 -m measure.plot_datasheet RUN_ROOT docs [NOISE_ROOT]` and the
+channel plot by `measure/plot_channel.py`.
