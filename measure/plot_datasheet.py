@@ -114,6 +114,7 @@ def plot_transfer(root, out):
 def plot_pedestals(root, out):
     """Each cell's pedestal as read, and less its run's mean: the mismatch draw moves the whole
     channel by millivolts, the cells about it by a few tenths."""
+    # the plan as measure/stimulus.py makes it; a run of another plan fails its trigger check
     plan = stimulus.pedestal()[2]
     absolute, relative = {}, {}
     for corner in CORNERS:
@@ -165,7 +166,7 @@ def main(argv):
         plot_transfer(root, out / "transfer_inl.png")
         plot_pedestals(root, out / "pedestal_cells.png")
         plot_noise(noise_root, out / "noise_spectrum.png")
-    except (MeasureError, raw.RawError, KeyError) as error:
+    except (MeasureError, raw.RawError, KeyError, OSError) as error:
         sys.exit(f"plot_datasheet: {error}")
     return 0
 

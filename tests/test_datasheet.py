@@ -97,3 +97,11 @@ def test_missing_run_folder_exits_with_an_error(tmp_path):
     with pytest.raises(SystemExit) as stop:
         plot_datasheet.main(["plot_datasheet", str(tmp_path / "run"), str(tmp_path / "out")])
     assert "no run folder" in str(stop.value.code)
+
+
+def test_missing_reads_exit_with_an_error(tmp_path):
+    for corner in plot_datasheet.CORNERS:
+        (tmp_path / "run" / "channel" / corner).mkdir(parents=True)
+    with pytest.raises(SystemExit) as stop:
+        plot_datasheet.main(["plot_datasheet", str(tmp_path / "run"), str(tmp_path / "out")])
+    assert "channel_reads.json" in str(stop.value.code)
