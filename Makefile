@@ -63,6 +63,27 @@ build/tb/%.vvp: rtl/sca_ctrl.sv tb/%.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# the channel's real-number model (Icarus): the logic's self-checking bench around it, the replay
+# of a channel deck's stimulus (at the decks' wake-up count) and the records too long for CI
+MODEL_SOURCES := rtl/sca_ctrl.sv model/turnstile_model.sv
+PARAMS ?= tests/cases/model_params_tt.txt
+N_READY_BENCH := $(shell sed -n 's/^N_READY_BENCH = \([0-9]*\).*/\1/p' measure/stimulus.py)
+
+build/tb/turnstile_model_tb.vvp: $(MODEL_SOURCES) tb/turnstile_model_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/tb/turnstile_model_replay.vvp: $(MODEL_SOURCES) tb/turnstile_model_replay.sv measure/stimulus.py
+	@mkdir -p $(@D)
+	iverilog -g2012 -P turnstile_model_replay.N_READY=$(N_READY_BENCH) -o $@ $(filter %.sv,$^)
+
+.PHONY: logic-bench model-records
+logic-bench: build/tb/turnstile_model_tb.vvp
+	vvp -n $< +params=$(PARAMS) | grep -E '^(FAIL|checks|failures)'
+
+model-records: build/tb/turnstile_model_replay.vvp
+	python3 -m measure.model_records $< $(PARAMS) build/records
+
 # stimuli of the channel decks
 .PHONY: stimuli
 stimuli: build/stim/channel.json
@@ -90,6 +111,8 @@ test: all
 	grep -qx 'failures = 0' build/tb/ctrl-unit.txt
 	$(MAKE) -s ctrl-reset | tee build/tb/ctrl-reset.txt
 	grep -qx 'x_outputs = 0' build/tb/ctrl-reset.txt
+	$(MAKE) -s logic-bench | tee build/tb/logic-bench.txt
+	grep -qx 'failures = 0' build/tb/logic-bench.txt
 
 .PHONY: clean
 clean:
