@@ -9,7 +9,7 @@ CELLS := sca_buffer sca_readout sca_bias sca_skew sca_cellctl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists
-all: netlists layout cosim stimuli
+all: netlists layout cosim stimuli build/tb/turnstile_model_replay.vvp
 
 netlists: $(NETLISTS)
 

@@ -11,15 +11,15 @@
 
 .control
 save time clk trig trig_lost rd_valid rd_addr0 rd_addr1 rd_addr2 rd_addr3 rd_idx0 rd_idx1 ready
-+ vout shaper vin vdd vddl i(vdd) i(vddl) xchan.pt
-+ xchan.wsel0 xchan.wsel1 xchan.wsel2 xchan.wsel3 xchan.wsel4 xchan.wsel5 xchan.wsel6 xchan.wsel7
-+ xchan.wsel8 xchan.wsel9 xchan.wsel10 xchan.wsel11 xchan.wsel12 xchan.wsel13 xchan.wsel14 xchan.wsel15
-+ xchan.xarr.t0 xchan.xarr.t1 xchan.xarr.t2 xchan.xarr.t3 xchan.xarr.t4 xchan.xarr.t5 xchan.xarr.t6
-+ xchan.xarr.t7 xchan.xarr.t8 xchan.xarr.t9 xchan.xarr.t10 xchan.xarr.t11 xchan.xarr.t12
-+ xchan.xarr.t13 xchan.xarr.t14 xchan.xarr.t15
-+ xchan.xarr.b0 xchan.xarr.b1 xchan.xarr.b2 xchan.xarr.b3 xchan.xarr.b4 xchan.xarr.b5 xchan.xarr.b6
-+ xchan.xarr.b7 xchan.xarr.b8 xchan.xarr.b9 xchan.xarr.b10 xchan.xarr.b11 xchan.xarr.b12
-+ xchan.xarr.b13 xchan.xarr.b14 xchan.xarr.b15
++ vout shaper vin vdd vddl i(vdd) i(vddl) xchan.xcore.pt
++ xchan.xcore.wsel0 xchan.xcore.wsel1 xchan.xcore.wsel2 xchan.xcore.wsel3 xchan.xcore.wsel4 xchan.xcore.wsel5 xchan.xcore.wsel6 xchan.xcore.wsel7
++ xchan.xcore.wsel8 xchan.xcore.wsel9 xchan.xcore.wsel10 xchan.xcore.wsel11 xchan.xcore.wsel12 xchan.xcore.wsel13 xchan.xcore.wsel14 xchan.xcore.wsel15
++ xchan.xcore.xarr.t0 xchan.xcore.xarr.t1 xchan.xcore.xarr.t2 xchan.xcore.xarr.t3 xchan.xcore.xarr.t4 xchan.xcore.xarr.t5 xchan.xcore.xarr.t6
++ xchan.xcore.xarr.t7 xchan.xcore.xarr.t8 xchan.xcore.xarr.t9 xchan.xcore.xarr.t10 xchan.xcore.xarr.t11 xchan.xcore.xarr.t12
++ xchan.xcore.xarr.t13 xchan.xcore.xarr.t14 xchan.xcore.xarr.t15
++ xchan.xcore.xarr.b0 xchan.xcore.xarr.b1 xchan.xcore.xarr.b2 xchan.xcore.xarr.b3 xchan.xcore.xarr.b4 xchan.xcore.xarr.b5 xchan.xcore.xarr.b6
++ xchan.xcore.xarr.b7 xchan.xcore.xarr.b8 xchan.xcore.xarr.b9 xchan.xcore.xarr.b10 xchan.xcore.xarr.b11 xchan.xcore.xarr.b12
++ xchan.xcore.xarr.b13 xchan.xcore.xarr.b14 xchan.xcore.xarr.b15
 run
 rusage time
 set filetype=binary

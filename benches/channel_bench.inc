@@ -30,19 +30,19 @@ xchan vin vref vrefr vout clk rst_n run trig lat0 lat1 lat2 lat3 rd_en
 
 * In SLEEP every cell's plates float on leakage alone, which leaves the operating point
 * undefined (it fails at -30 C): start them at the reference, as a power-up would leave them
-.ic v(xchan.xarr.t0)=1.1 v(xchan.xarr.b0)=1.1
-.ic v(xchan.xarr.t1)=1.1 v(xchan.xarr.b1)=1.1
-.ic v(xchan.xarr.t2)=1.1 v(xchan.xarr.b2)=1.1
-.ic v(xchan.xarr.t3)=1.1 v(xchan.xarr.b3)=1.1
-.ic v(xchan.xarr.t4)=1.1 v(xchan.xarr.b4)=1.1
-.ic v(xchan.xarr.t5)=1.1 v(xchan.xarr.b5)=1.1
-.ic v(xchan.xarr.t6)=1.1 v(xchan.xarr.b6)=1.1
-.ic v(xchan.xarr.t7)=1.1 v(xchan.xarr.b7)=1.1
-.ic v(xchan.xarr.t8)=1.1 v(xchan.xarr.b8)=1.1
-.ic v(xchan.xarr.t9)=1.1 v(xchan.xarr.b9)=1.1
-.ic v(xchan.xarr.t10)=1.1 v(xchan.xarr.b10)=1.1
-.ic v(xchan.xarr.t11)=1.1 v(xchan.xarr.b11)=1.1
-.ic v(xchan.xarr.t12)=1.1 v(xchan.xarr.b12)=1.1
-.ic v(xchan.xarr.t13)=1.1 v(xchan.xarr.b13)=1.1
-.ic v(xchan.xarr.t14)=1.1 v(xchan.xarr.b14)=1.1
-.ic v(xchan.xarr.t15)=1.1 v(xchan.xarr.b15)=1.1
+.ic v(xchan.xcore.xarr.t0)=1.1 v(xchan.xcore.xarr.b0)=1.1
+.ic v(xchan.xcore.xarr.t1)=1.1 v(xchan.xcore.xarr.b1)=1.1
+.ic v(xchan.xcore.xarr.t2)=1.1 v(xchan.xcore.xarr.b2)=1.1
+.ic v(xchan.xcore.xarr.t3)=1.1 v(xchan.xcore.xarr.b3)=1.1
+.ic v(xchan.xcore.xarr.t4)=1.1 v(xchan.xcore.xarr.b4)=1.1
+.ic v(xchan.xcore.xarr.t5)=1.1 v(xchan.xcore.xarr.b5)=1.1
+.ic v(xchan.xcore.xarr.t6)=1.1 v(xchan.xcore.xarr.b6)=1.1
+.ic v(xchan.xcore.xarr.t7)=1.1 v(xchan.xcore.xarr.b7)=1.1
+.ic v(xchan.xcore.xarr.t8)=1.1 v(xchan.xcore.xarr.b8)=1.1
+.ic v(xchan.xcore.xarr.t9)=1.1 v(xchan.xcore.xarr.b9)=1.1
+.ic v(xchan.xcore.xarr.t10)=1.1 v(xchan.xcore.xarr.b10)=1.1
+.ic v(xchan.xcore.xarr.t11)=1.1 v(xchan.xcore.xarr.b11)=1.1
+.ic v(xchan.xcore.xarr.t12)=1.1 v(xchan.xcore.xarr.b12)=1.1
+.ic v(xchan.xcore.xarr.t13)=1.1 v(xchan.xcore.xarr.b13)=1.1
+.ic v(xchan.xcore.xarr.t14)=1.1 v(xchan.xcore.xarr.b14)=1.1
+.ic v(xchan.xcore.xarr.t15)=1.1 v(xchan.xcore.xarr.b15)=1.1

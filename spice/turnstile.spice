@@ -21,6 +21,23 @@ aqn [d_pd d_ro_rst
 .model to_vddl dac_bridge(out_low=0 out_high={vddl} t_rise=0.1n t_fall=0.1n)
 .model to_vddl_inverted dac_bridge(out_low={vddl} out_high=0 t_rise=0.1n t_fall=0.1n)
 
+* the analog part, from the kit cells that take the logic's bits onwards
+xcore vin vref vrefr vout clk a_ro_rst a_pd
++ a_wsel0 a_wsel1 a_wsel2 a_wsel3 a_wsel4 a_wsel5 a_wsel6 a_wsel7
++ a_wsel8 a_wsel9 a_wsel10 a_wsel11 a_wsel12 a_wsel13 a_wsel14 a_wsel15
++ a_rsel0 a_rsel1 a_rsel2 a_rsel3 a_rsel4 a_rsel5 a_rsel6 a_rsel7
++ a_rsel8 a_rsel9 a_rsel10 a_rsel11 a_rsel12 a_rsel13 a_rsel14 a_rsel15
++ vdd vddl vss turnstile_core
+.ends turnstile
+
+* turnstile_core: the channel's analog part, driven by the logic's inverted bits (a_*) at vddl
+.subckt turnstile_core vin vref vrefr vout clk a_ro_rst a_pd
++ a_wsel0 a_wsel1 a_wsel2 a_wsel3 a_wsel4 a_wsel5 a_wsel6 a_wsel7
++ a_wsel8 a_wsel9 a_wsel10 a_wsel11 a_wsel12 a_wsel13 a_wsel14 a_wsel15
++ a_rsel0 a_rsel1 a_rsel2 a_rsel3 a_rsel4 a_rsel5 a_rsel6 a_rsel7
++ a_rsel8 a_rsel9 a_rsel10 a_rsel11 a_rsel12 a_rsel13 a_rsel14 a_rsel15
++ vdd vddl vss
+
 * every logic signal into the analog reaches its level shifter through a kit cell at vddl
 xbclk clk_b clk vddl vss sg13g2_buf_1
 xbrst ro_rst_b a_ro_rst vddl vss sg13g2_inv_1
@@ -143,4 +160,4 @@ xarr wbus vref vout rinv vdd vss
 + wb10 wt10 wtb10 rd10 rdb10 wb11 wt11 wtb11 rd11 rdb11
 + wb12 wt12 wtb12 rd12 rdb12 wb13 wt13 wtb13 rd13 rdb13
 + wb14 wt14 wtb14 rd14 rdb14 wb15 wt15 wtb15 rd15 rdb15 sca_array
-.ends turnstile
+.ends turnstile_core
