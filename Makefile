@@ -99,3 +99,11 @@ clean:
 .PHONY: ctrl-reset
 ctrl-reset: build/tb/sca_ctrl_reset_tb.vvp
 	vvp -n $< | grep -E '^(unknown|x_outputs)'
+
+# the logic through the kit's stock OpenROAD flow (ORFS under FLOW_HOME), synthesis to routing in
+# build/flow/, and the picture of the routed block (docs/sca_ctrl_routed.png)
+.PHONY: flow flow-plot
+flow:
+	flow/run.sh
+flow-plot:
+	$(PYTHON_EXE) -m measure.plot_routed
