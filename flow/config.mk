@@ -22,6 +22,9 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 65
 export PLACE_DENSITY = 0.80
 
+# the selects face the cell controls (north), the rest south
+export IO_CONSTRAINTS = $(FLOW_SRC)/io.tcl
+
 # IHP: the Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
