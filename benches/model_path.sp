@@ -1,6 +1,7 @@
-* model_path: the channel's analog part, awake from the start, writes sixteen cells and reads four
-* The corner's models, the cells and the select pattern of the logic come from measure/model.py,
-* which runs this deck; the sources, the references and the loads are the channel bench's.
+* model_path: the channel's analog part, awake from the start, under the logic's select pattern
+* The corner's models and the cells come from measure/model.py, which runs this deck, and the
+* logic's select pattern from measure/stimulus.py; sources, references and loads are the channel
+* bench's.
 .param vdd=3.3 vddl=1.2
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/turnstile.spice
@@ -38,8 +39,13 @@ xcore vin vref vrefr vout clk a_ro_rst a_pd
 .ic v(xcore.xarr.t14)=1.1 v(xcore.xarr.b14)=1.1 v(xcore.xarr.t15)=1.1 v(xcore.xarr.b15)=1.1
 
 .control
-save time clk vout shaper xcore.xarr.t3 xcore.xarr.b3 xcore.pb xcore.pt
-+ xcore.xarr.t0 xcore.xarr.b0 xcore.xarr.t1 xcore.xarr.b1 xcore.xarr.t2 xcore.xarr.b2 xcore.wbus xcore.rinv vref
+save time clk vout
++ xcore.xarr.t0 xcore.xarr.b0 xcore.xarr.t1 xcore.xarr.b1 xcore.xarr.t2 xcore.xarr.b2
++ xcore.xarr.t3 xcore.xarr.b3 xcore.xarr.t4 xcore.xarr.b4 xcore.xarr.t5 xcore.xarr.b5
++ xcore.xarr.t6 xcore.xarr.b6 xcore.xarr.t7 xcore.xarr.b7 xcore.xarr.t8 xcore.xarr.b8
++ xcore.xarr.t9 xcore.xarr.b9 xcore.xarr.t10 xcore.xarr.b10 xcore.xarr.t11 xcore.xarr.b11
++ xcore.xarr.t12 xcore.xarr.b12 xcore.xarr.t13 xcore.xarr.b13 xcore.xarr.t14 xcore.xarr.b14
++ xcore.xarr.t15 xcore.xarr.b15
 run
 rusage time
 set filetype=binary

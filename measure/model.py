@@ -3,6 +3,9 @@ agreement with the transistor channel.
 
     python3 -m measure.model params      parameters from the path and noise decks (model_blocks)
     python3 -m measure.model agreement   the same, then the model against the channel (model)
+    python3 -m measure.model release RUN_ROOT "the run"
+                                         copies a run's parameters into model/params, the
+                                         released set that model_blocks holds the circuit to
 
 Both run as signoff command benches, which give the corner's header and cells and a run folder.
 The path deck is the channel's analog part driven by the logic's select pattern (model_path.inc):
@@ -73,44 +76,70 @@ def simulate(name, text, run_dir):
 
 
 def path_params(w, plan):
-    """Parameters from the path deck's waves (time, vout, shaper, t3, b3)."""
+    """Parameters from the path deck's waves (time, vout and the plates of a held cell). Each
+    read at a DC level, less the droop over its own hold, is fitted by least squares as
+        read - v_mid = pedestal + slot[k] + (gain + slot_gain[k]) x + (curvature + slot_curv[k]) x^2
+    with x the written level less v_mid and the slot terms zero for the first read of a trigger
+    (k = 0): each read slot of the transistor channel has a gain and bow of its own. The deck
+    reads each slot at three levels, so the fit is exact; the ramp's reads then give the
+    aperture delay."""
     t, vout = w["time"], w["vout"]
-    read = at(t, vout, np.array(plan["read_ns"]) * 1e-9)
     mid = plan["mid"]
-    written = {int(c): v for c, v in plan["written"].items()}
-    by_level = {level: read[c] for c, level in written.items()}
-    if sorted(by_level) != sorted(LEVELS):
-        raise MeasureError(f"the path deck writes {sorted(by_level)}, not {LEVELS}")
-    low, high = LEVELS[0] - mid, LEVELS[-1] - mid
-    r_low, r_mid, r_high = (by_level[v] for v in LEVELS)
-    pedestal = r_mid - mid
-    # read = mid + pedestal + gain x + curvature x^2, x = level - mid, through the three levels
-    curvature = ((r_high - r_mid) / high - (r_low - r_mid) / low) / (high - low)
-    gain = (r_high - r_mid) / high - curvature * high
+    reads = plan["reads"]
+    value = at(t, vout, np.array([r["read_ns"] for r in reads]) * 1e-9)
+    hold = np.array([r["read_ns"] - r["sampled_ns"] for r in reads]) * 1e-3      # us
 
-    # aperture delay: the ramp cell's level, found from its read, against the ramp
-    ramp = plan["ramp"]
-    x = solve_level(read[ramp["cell"]] - mid - pedestal, gain, curvature)
-    t_ap = -x / ramp["v_per_ns"]
+    probe = plan["hold_probe"]
+    first, last = (s * 1e-9 for s in probe["ns"])
+    cell = probe["cell"]
+    held = at(t, w[f"t{cell}"] - w[f"b{cell}"], [first, last])
+    droop = (held[1] - held[0]) / (last - first) * 1e-6            # V/us
+    y = value - mid - droop * hold
 
-    # droop: the ramp cell's plates across its hold, before its read starts
-    first, last = (s * 1e-9 for s in plan["hold_probe_ns"])
-    held = at(t, w["t3"] - w["b3"], [first, last])
-    droop = (held[1] - held[0]) / (last - first) * 1e-6 * 1e3
+    fitted = [k for k, r in enumerate(reads) if r["level"] != "ramp"]
+    rows = []
+    for k in fitted:
+        x = reads[k]["level"] - mid
+        s1, s2 = float(reads[k]["slot"] == 1), float(reads[k]["slot"] == 2)
+        rows.append([1.0, s1, s2, x, s1 * x, s2 * x, x * x, s1 * x * x, s2 * x * x])
+    rows = np.array(rows)
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise MeasureError("the path deck's reads do not determine the model's parameters")
+    solution = np.linalg.lstsq(rows, y[fitted], rcond=None)[0]
+    pedestal, slot1, slot2, gain, gain1, gain2, curvature, curv1, curv2 = solution
+    residual = float(np.max(np.abs(rows @ solution - y[fitted])))
+    offset, slope, bow = (0.0, slot1, slot2), (gain, gain + gain1, gain + gain2), \
+        (curvature, curvature + curv1, curvature + curv2)
 
-    # readout time constant: from the release of the first read to 5 % of its step
-    release = plan["release_ns"][0] * 1e-9
+    # the ramp's three reads, each against the ramp's level at its own sample
+    delays = []
+    for k, r in enumerate(reads):
+        if r["level"] == "ramp":
+            s = r["slot"]
+            x = solve_level(y[k] - pedestal - offset[s], slope[s], bow[s])
+            delays.append((r["ramp_ns"] * plan["ramp"]["v_per_ns"] - x) / plan["ramp"]["v_per_ns"])
+    if len(delays) != 3:
+        raise MeasureError("the path deck has no ramp trigger")
+
+    # readout time constant: from the release of a read at the top of the span to 5 % of its step
+    top = next(k for k, r in enumerate(reads) if r["level"] == max(LEVELS))
+    release = reads[top]["release_ns"] * 1e-9
     start = at(t, vout, release)[0]
-    final = read[0]
-    window = (t > release) & (t < plan["read_ns"][0] * 1e-9)
+    final = value[top]
+    window = (t > release) & (t < reads[top]["read_ns"] * 1e-9)
     near = np.abs(vout[window] - final) <= SETTLED * abs(final - start)
-    if abs(final - start) < 0.05 or not near.any():
-        raise MeasureError("the first read does not settle as a step")
+    if not near.any():
+        raise MeasureError("the read at the top of the span does not settle")
     tau = (t[window][np.argmax(near)] - release) / np.log(1 / SETTLED)
 
     return {"gain": float(gain), "curvature_per_v": float(curvature), "pedestal_mv": float(pedestal * 1e3),
-            "t_ap_ns": float(t_ap), "droop_mv_per_us": float(droop), "tau_read_ns": float(tau * 1e9),
-            "v_mid": float(mid)}
+            "t_ap_ns": float(np.mean(delays)), "droop_mv_per_us": float(droop * 1e3),
+            "tau_read_ns": float(tau * 1e9), "v_mid": float(mid), "slot_mv": 0.0,
+            "slot_gain": 0.0, "slot_curvature_per_v": 0.0,
+            "slot_mv[1]": float(slot1 * 1e3), "slot_mv[2]": float(slot2 * 1e3),
+            "slot_gain[1]": float(gain1), "slot_gain[2]": float(gain2),
+            "slot_curvature_per_v[1]": float(curv1), "slot_curvature_per_v[2]": float(curv2),
+            "fit_mv": residual * 1e3}
 
 
 def solve_level(y, gain, curvature):
@@ -122,9 +151,15 @@ def solve_level(y, gain, curvature):
     return float(roots[np.argmin(np.abs(roots - y / gain))])
 
 
-def read_value(params, level):
+def read_value(params, level, slot):
+    """The model's read value of a level in read slot `slot`, noiseless, with no droop."""
+    def term(name):
+        return params.get(f"{name}[{slot}]", params.get(name, 0.0))
     x = level - params["v_mid"]
-    return params["v_mid"] + params["pedestal_mv"] * 1e-3 + params["gain"] * x + params["curvature_per_v"] * x * x
+    pedestal = params["pedestal_mv"] + term("slot_mv")
+    gain = params["gain"] + term("slot_gain")
+    bow = params["curvature_per_v"] + term("slot_curvature_per_v")
+    return params["v_mid"] + pedestal * 1e-3 + gain * x + bow * x * x
 
 
 def noise_uv(run_dir, header, netlist):
@@ -137,9 +172,10 @@ def noise_uv(run_dir, header, netlist):
 
 def write_params(params, path, source):
     names = ("gain", "curvature_per_v", "pedestal_mv", "t_ap_ns", "noise_uv", "droop_mv_per_us",
-             "tau_read_ns", "v_mid")
+             "tau_read_ns", "v_mid", "slot_mv", "slot_gain", "slot_curvature_per_v")
     lines = [f"# generated by measure/model.py ({source}): do not edit"]
     lines += [f"{name} {params[name]:.6g}" for name in names]
+    lines += [f"{name} {value:.6g}" for name, value in params.items() if "[" in name]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -172,7 +208,7 @@ def load_core(raw_path):
 
 def release_error_mv(params, released):
     """Largest difference of read values over the span between two parameter sets."""
-    return max(abs(read_value(params, v) - read_value(released, v)) for v in LEVELS) * 1e3
+    return max(abs(read_value(params, v, k) - read_value(released, v, k)) for v in LEVELS for k in range(3)) * 1e3
 
 
 def model_reads(params_file, events_file):
@@ -214,9 +250,27 @@ def agreement(run_dir, params):
     return {"err_mv": float(np.max(np.abs(error)) * 1e3), "reads": len(error)}
 
 
+def release(run_root, what):
+    """Copies each corner's parameters from a run of the model bench into model/params."""
+    found = sorted(Path(run_root).glob("*/model_params.txt"))
+    if not found:
+        print(f"no */model_params.txt under {run_root}", file=sys.stderr)
+        return 1
+    RELEASED.mkdir(parents=True, exist_ok=True)
+    for path in found:
+        lines = path.read_text().splitlines()
+        lines[0] = f"# generated by measure/model.py from {what}, corner {path.parent.name}: do not edit"
+        (RELEASED / f"{path.parent.name}.txt").write_text("\n".join(lines) + "\n")
+        print(f"{RELEASED / path.parent.name}.txt")
+    return 0
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "release":
+        return release(argv[2], argv[3])
     if len(argv) != 2 or argv[1] not in ("params", "agreement"):
-        print("usage: python3 -m measure.model params|agreement", file=sys.stderr)
+        print("usage: python3 -m measure.model params|agreement, or release RUN_ROOT 'the run'",
+              file=sys.stderr)
         return 2
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -233,7 +287,8 @@ def main(argv):
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if "[" not in name:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -18,16 +18,22 @@ def render(view, box, width, height, path):
     view.save_image(path, width, height)
 
 
-def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"{GDS} is missing: run make layout first")
+def open_view(gds, how):
+    """A view of a GDS in the kit's layer colours on white, every level of its hierarchy shown."""
+    if not os.path.exists(gds):
+        sys.exit(f"{gds} is missing: {how}")
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.load_layer_props(LYP)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    return view
+
+
+def main():
+    view = open_view(GDS, "run make layout first")
     # cells 0 to 2 with the left dummy: each 28 um tile is one cell, the capacitor at the bottom
     render(view, db.DBox(-1, -1, 4 * 28 + 1, 75), 1200, 780, OUT)
     print(f"wrote {OUT}")

@@ -6,7 +6,9 @@ but vin changes 2 ns after a falling edge, so the logic never sees it near its s
 import json
 import math
 import re
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 PERIOD = 25.0
@@ -135,6 +137,17 @@ def trigger_edges(triggers):
     return edges
 
 
+def bench_controls(triggers, stop, run_edge=RUN_EDGE, rd_en=((0, 1),)):
+    """The logic inputs of a channel deck: reset released at once, run from `run_edge`, the
+    triggers, and rd_en as (cycle, level) changes."""
+    return {
+        "rst_n": logic_wave([(0, 1)], stop),
+        "run": logic_wave([(run_edge, 1)], stop),
+        "trig": logic_wave(trigger_edges(triggers), stop),
+        "rd_en": logic_wave(list(rd_en), stop),
+    }
+
+
 def channel():
     """Ramp up and down (aperture delay and pedestal), three shaper pulses, a nine-level
     staircase in three triggers, and 1.0 V steps both ways written while reads go on."""
@@ -178,12 +191,7 @@ def channel():
         vin.pulse(rise(peak) - t_peak + 3.0, amplitude, BASE, shape, length=13 * PERIOD - 10.0)
     vin.to(stop, vin.level)
 
-    controls = {
-        "rst_n": logic_wave([(0, 1)], stop),
-        "run": logic_wave([(RUN_EDGE, 1)], stop),
-        "trig": logic_wave(trigger_edges(triggers), stop),
-        "rd_en": logic_wave([(0, 1)], stop),
-    }
+    controls = bench_controls(triggers, stop)
     plan = {
         "bench": "channel", "period_ns": PERIOD, "latency": latency, "stop_ns": stop,
         "triggers": [{"cycle": t, "time_ns": rise(t), "kind": k} for t, k in zip(triggers, kinds)],
@@ -199,12 +207,7 @@ def dc_bench(name, triggers, latency, level, run_edge=RUN_EDGE, rd_en_low=None):
     vin = Wave(level)
     vin.to(stop, level)
     rd_en = [(0, 1)] + ([(rd_en_low[0], 0), (rd_en_low[1], 1)] if rd_en_low else [])
-    controls = {
-        "rst_n": logic_wave([(0, 1)], stop),
-        "run": logic_wave([(run_edge, 1)], stop),
-        "trig": logic_wave(trigger_edges(triggers), stop),
-        "rd_en": logic_wave(rd_en, stop),
-    }
+    controls = bench_controls(triggers, stop, run_edge, rd_en)
     plan = {
         "bench": name, "period_ns": PERIOD, "latency": latency, "stop_ns": stop, "level": level,
         "run_edge": run_edge, "run_ns": after_fall(run_edge),
@@ -249,38 +252,45 @@ def wake():
     return vin, controls, plan
 
 
-# the model's comparison levels over the span, and the sample that each is written into
-MODEL_LEVELS = (0.6, 0.85, 1.1, 1.35, 1.6, 1.1)
+# the model's comparison levels over the span
+MODEL_LEVELS = (0.6, 0.85, 1.1, 1.35, 1.6)
+
+
+def held_levels(triggers, latency, levels, mid, stop, ramp=None):
+    """vin at `mid`, except that each trigger's three samples, and one sample either side,
+    see its own level: a written sample whose neighbours step by half a volt reads up to 3 mV
+    off, which the model leaves out. A level "ramp" runs at `ramp` V/ns through the mid level
+    at the trigger's middle sample."""
+    vin = Wave(mid)
+    for trigger, level in zip(triggers, levels):
+        first = trigger - latency - 1
+        if level == "ramp":
+            centre = rise(first + 1)
+            begin, end = rise(first - 2), rise(first + 3)
+            vin.to(begin, mid)
+            vin.to(begin + EDGE, mid + ramp * (begin + EDGE - centre))
+            vin.to(end, mid + ramp * (end - centre))
+            vin.to(end + EDGE, mid)
+        else:
+            vin.step(rise(first - 2) + 4.0, level)
+            vin.step(rise(first + 3) + 4.0, mid)
+    vin.to(stop, mid)
+    return vin
 
 
 def model():
-    """Five levels over the span, held for one written cycle each and read by two triggers, as
-    early as the bench's wake-up count allows; the sixth read repeats the mid level in another
-    cell. The input rests at the mid level in between."""
+    """Five levels over the span, one for each trigger, read as early as the bench's wake-up
+    count allows and as often as the readout allows."""
     latency = 4
-    triggers = [30, 43]
+    triggers = [30 + 13 * j for j in range(len(MODEL_LEVELS))]
     stop = rise(triggers[-1] + 14)
-    mid = MODEL_LEVELS[2]
-    vin = Wave(mid)
-    levels = iter(MODEL_LEVELS)
-    samples = []
-    for trigger in triggers:
-        first_sample = trigger - latency - 1
-        for k in range(3):
-            vin.step(rise(first_sample - 1 + k) + 4.0, next(levels))
-            samples.append(first_sample + k)
-        vin.step(rise(first_sample + 2) + 4.0, mid)
-    vin.to(stop, mid)
-    controls = {
-        "rst_n": logic_wave([(0, 1)], stop),
-        "run": logic_wave([(RUN_EDGE, 1)], stop),
-        "trig": logic_wave(trigger_edges(triggers), stop),
-        "rd_en": logic_wave([(0, 1)], stop),
-    }
+    vin = held_levels(triggers, latency, MODEL_LEVELS, MODEL_LEVELS[2], stop)
+    controls = bench_controls(triggers, stop)
     plan = {
         "bench": "model", "period_ns": PERIOD, "latency": latency, "stop_ns": stop,
         "triggers": [{"cycle": t, "time_ns": rise(t), "kind": "level"} for t in triggers],
-        "levels": list(MODEL_LEVELS), "samples": samples, "n_ready": N_READY_BENCH,
+        "levels": [level for level in MODEL_LEVELS for _ in range(3)],
+        "samples": [t - latency - 1 + k for t in triggers for k in range(3)], "n_ready": N_READY_BENCH,
     }
     return vin, controls, plan
 
@@ -288,80 +298,77 @@ def model():
 # the logic's clock-to-output in the channel decks (d_cosim delay) and its bridges' edges
 LOGIC_DELAY = 0.3
 BRIDGE_EDGE = 0.1
-PATH_FIRST_SAMPLE = 3
-PATH_FIRST_SLOT = 7
+PATH_TRIGGERS = (25, 38, 51, 64)   # the first after the pointer's first turn, all with L = 4
+# what each trigger reads: the mid level, each end of the span, and a ramp for the aperture
+PATH_LEVELS = (1.1, 1.6, 0.6, "ramp")
 PATH_RAMP = 0.01           # V/ns through the mid level, for the aperture delay
+PATH_CASE = Path(__file__).parent.parent / "tests" / "cases" / "model_params_tt.txt"
 
 
-def fall(k):
-    return rise(k) + PERIOD / 2
-
-
-def model_path(rounds=1, wake=None):
-    """The channel's analog part without its logic, awake from the start, with the logic's
-    select pattern as PWL. The write pointer turns through all sixteen cells `rounds` times at
-    the mid level, then writes 1.6 V, 0.6 V, the mid level and a 10 mV/ns ramp through it into
-    cells 0 to 3 and goes on through cells 4 to 15 at the mid level while cells 0 to 3 are read
-    in four slots. Returns (text, plan)."""
+def model_path(replay):
+    """The channel's analog part without its logic, awake from the start, driven by the logic's
+    own select pattern (the logic simulated alone in `replay`, at the least wake-up count). Four
+    triggers read three samples each: at the mid level, at 1.6 V, at 0.6 V, and on a 10 mV/ns
+    ramp through the mid level. Returns (deck text, plan)."""
+    latency = 4
     mid = MODEL_LEVELS[2]
-    first_sample = PATH_FIRST_SAMPLE + 16 * rounds
-    first_slot = first_sample + 4
-    written = {0: 1.6, 1: 0.6, 2: mid}
-    vin = Wave(mid)
-    for cell, level in written.items():
-        vin.step(rise(first_sample + cell - 1) + 4.0, level)
-    ramp_cell = 3
-    ramp_at = rise(first_sample + ramp_cell)
-    start = rise(first_sample + ramp_cell - 1) + 4.0
-    vin.step(start, mid - PATH_RAMP * (ramp_at - start - EDGE))
-    vin.to(ramp_at + 4.0, mid + PATH_RAMP * 4.0)
-    vin.step(ramp_at + 4.0 + EDGE, mid)
+    stop = rise(PATH_TRIGGERS[-1] + 14)
+    vin = held_levels(PATH_TRIGGERS, latency, PATH_LEVELS, mid, stop, PATH_RAMP)
+    controls = bench_controls(PATH_TRIGGERS, stop)
+    with tempfile.TemporaryDirectory() as folder:
+        stim = Path(folder) / "path_events.txt"
+        stim.write_text(events(vin, controls, {"latency": latency}))
+        output = subprocess.run(["vvp", "-n", str(replay), f"+params={PATH_CASE}", f"+stim={stim}",
+                                 "+noiseless", "+selects"], capture_output=True, text=True, check=True).stdout
 
-    reads = 4
-    stop = fall(first_slot + 4 * reads) + 2.0
-    vin.to(stop, mid)
+    # the logic's bits, as (time, wsel, rsel, ro_rst) at each change
+    changes, reads = [], []
+    for line in output.splitlines():
+        word = line.split()
+        if word[:1] == ["sel"] and "x" not in line:
+            changes.append((float(word[1]), int(word[2], 16), int(word[3], 16), int(word[4])))
+        elif word[:1] == ["read"]:
+            reads.append((float(word[1]), int(word[2]), int(word[3])))
+    if len(reads) != 3 * len(PATH_TRIGGERS):
+        raise ValueError(f"the logic read {len(reads)} samples for {len(PATH_TRIGGERS)} triggers")
 
-    # a logic output: high (1) over the given (from, to) intervals of clock-edge times
-    def bit(intervals):
-        wave = Wave(0.0)
-        for start_at, end_at in intervals:
-            wave.step(start_at + LOGIC_DELAY, 1.0, BRIDGE_EDGE)
-            wave.step(end_at + LOGIC_DELAY, 0.0, BRIDGE_EDGE)
+    def bit(values):
+        wave = Wave(float(values[0][1]))
+        for when, level in values[1:]:
+            if level != wave.level:
+                wave.step(when + LOGIC_DELAY, float(level), BRIDGE_EDGE)
         wave.to(stop, wave.level)
         return wave
 
-    # sample n is written into the cell on wsel just after rising edge n-1
-    samples = range(PATH_FIRST_SAMPLE, first_sample + 16)
-    wsel = {c: bit([(fall(n - 2), fall(n - 1)) for n in samples if (n - PATH_FIRST_SAMPLE) % 16 == c])
-            for c in range(16)}
-    slots = [first_slot + 4 * c for c in range(reads)]
-    rsel = {c: bit([(rise(s + 1), fall(s + 4))]) for c, s in enumerate(slots)}
-    readout_on = bit([(fall(s + 1), fall(s + 4)) for s in slots])
-
-    lines = ["* generated by measure/stimulus.py: do not edit", vin.spice("Vshaper", "shaper")]
+    lines = ["* generated by measure/stimulus.py from the logic's select pattern: do not edit",
+             vin.spice("Vshaper", "shaper")]
     # the logic's bits reach the analog inverted (a_*), as in spice/turnstile.spice
-    for name, wave in [(f"wsel{c}", w) for c, w in wsel.items()] + [(f"rsel{c}", w) for c, w in rsel.items()]:
-        lines.append(wave.spice(f"Vpat_{name}", f"pat_{name}"))
-        lines.append(f"Ea_{name} a_{name} 0 vol='vddl*(1-v(pat_{name}))'")
-    for c in range(reads, 16):
-        lines.append(f"Va_rsel{c} a_rsel{c} 0 {{vddl}}")
-    lines.append(readout_on.spice("Vpat_ro_on", "pat_ro_on"))
-    lines.append("Ea_ro_rst a_ro_rst 0 vol='vddl*v(pat_ro_on)'")
-    if wake is None:
-        lines.append("Va_pd a_pd 0 {vddl}")
-    else:
-        lines.append(bit([(rise(wake), stop - 1.0)]).spice("Vpat_run", "pat_run"))
-        lines.append("Ea_pd a_pd 0 vol='vddl*v(pat_run)'")
+    for name, index in (("wsel", 1), ("rsel", 2)):
+        for c in range(16):
+            wave = bit([(0.0, 0)] + [(ch[0], ch[index] >> c & 1) for ch in changes])
+            lines.append(wave.spice(f"Vpat_{name}{c}", f"pat_{name}{c}"))
+            lines.append(f"Ea_{name}{c} a_{name}{c} 0 vol='vddl*(1-v(pat_{name}{c}))'")
+    lines.append(bit([(0.0, 1)] + [(ch[0], ch[3]) for ch in changes]).spice("Vpat_ro_rst", "pat_ro_rst"))
+    lines.append("Ea_ro_rst a_ro_rst 0 vol='vddl*(1-v(pat_ro_rst))'")
+    lines.append("Va_pd a_pd 0 {vddl}")
     lines.append(f".tran 0.1n {stop:.4f}n 0 1n")
-    plan = {
-        "bench": "model_path", "period_ns": PERIOD, "stop_ns": stop,
-        "written": {str(c): v for c, v in written.items()}, "mid": mid,
-        "ramp": {"cell": ramp_cell, "v_per_ns": PATH_RAMP, "sampled_ns": ramp_at},
-        "sampled_ns": [rise(first_sample + c) for c in range(reads)],
-        "read_ns": [rise(s + 4) + LOGIC_DELAY for s in slots],
-        "release_ns": [fall(s + 1) + LOGIC_DELAY for s in slots],
-        "hold_probe_ns": [rise(first_sample + ramp_cell) + 6.0, rise(slots[ramp_cell])],
-    }
+
+    releases = [ch[0] + LOGIC_DELAY for prev, ch in zip(changes, changes[1:]) if prev[3] == 1 and ch[3] == 0]
+    plan = {"bench": "model_path", "period_ns": PERIOD, "stop_ns": stop, "mid": mid, "latency": latency,
+            "ramp": {"v_per_ns": PATH_RAMP}, "reads": []}
+    for k, (when, cell, index) in enumerate(reads):
+        trigger = PATH_TRIGGERS[k // 3]
+        sample = trigger - latency - 1 + index
+        plan["reads"].append({"cell": cell, "slot": index, "level": PATH_LEVELS[k // 3],
+                              "ramp_ns": rise(sample) - rise(trigger - latency),
+                              "sampled_ns": rise(sample), "read_ns": when + LOGIC_DELAY,
+                              "release_ns": max(r for r in releases if r < when)})
+    # droop: the plates of the first trigger's first cell, from the end of its write to just
+    # before the first read. Once reads go on, the readout moves a held cell's floating plates
+    # through the read switches, so later instants say nothing about its charge.
+    held = plan["reads"][0]
+    plan["hold_probe"] = {"cell": held["cell"], "ns": [held["sampled_ns"] + PERIOD - 1.0,
+                                                       held["release_ns"] - PERIOD / 2 - 1.5]}
     return "\n".join(lines) + "\n", plan
 
 
@@ -388,7 +395,7 @@ def main(argv):
     for name, make in BENCHES.items():
         write(name, *make(), out)
     (Path(out) / "model_events.txt").write_text(events(*model()))
-    text, plan = model_path()
+    text, plan = model_path(argv[2])
     (Path(out) / "model_path.inc").write_text(text)
     (Path(out) / "model_path.json").write_text(json.dumps(plan, indent=1) + "\n")
 

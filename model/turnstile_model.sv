@@ -5,13 +5,18 @@
 //           (the one put on wsel at the falling edge before it); nothing is written in SLEEP
 //   hold    v_c(t) = s(n) + droop * (t - t_n)
 //   read    x = v_c - v_mid
-//           read_v = v_mid + pedestal[c] + gain[c] x + curvature x^2 + noise[c] * N(0, 1)
+//           read_v = v_mid + pedestal[c] + slot[k] + (gain[c] + slot_gain[k]) x
+//                    + (curvature + slot_curvature[k]) x^2 + noise[c] * N(0, 1)
+//           where k (rd_idx) is the read's place in its trigger: the transistor channel reads
+//           the second sample of a trigger with a gain and bow of its own
 //           vout -> read_v, first order with tau_read, while rsel[c] is high and ro_rst low
 //   reset   vout -> v_mid while ro_rst is high
 //   SLEEP   vout -> 0: the readout's power-down ties its output to vss
 //
 // Parameters come from +params=FILE, lines `name value` (`#` starts a comment), a per-cell value
-// as `pedestal_mv[5] 1.23` (gain, pedestal_mv and noise_uv only). +seed=N seeds the noise
+// as `pedestal_mv[5] 1.23` (gain, pedestal_mv and noise_uv only), a slot's terms as
+// `slot_mv[2] -0.3` over the common `slot_mv` (likewise slot_gain, slot_curvature_per_v).
+// +seed=N seeds the noise
 // (default 1); +noiseless turns it off.
 `timescale 1ns / 1ps
 
@@ -35,10 +40,13 @@ module turnstile_model #(parameter int N_READY = 74) (
   // ---- parameters ----
   real gain [CELLS], pedestal_mv [CELLS], noise_uv [CELLS];
   real curvature_per_v, t_ap_ns, droop_mv_per_us, tau_read_ns, v_mid;
+  real slot_mv [3], slot_gain [3], slot_curvature_per_v [3];
 
-  localparam int N_NAMES = 8;
+  localparam int N_NAMES = 11;
+  localparam int SLOT = 8;             // names from here on have a value for each read slot
   string names [N_NAMES] = '{"gain", "curvature_per_v", "pedestal_mv", "t_ap_ns", "noise_uv",
-                             "droop_mv_per_us", "tau_read_ns", "v_mid"};
+                             "droop_mv_per_us", "tau_read_ns", "v_mid", "slot_mv", "slot_gain",
+                             "slot_curvature_per_v"};
 
   function automatic int name_index(input string name);
     for (int i = 0; i < N_NAMES; i++) if (name == names[i]) return i;
@@ -46,7 +54,7 @@ module turnstile_model #(parameter int N_READY = 74) (
   endfunction
 
   function automatic bit per_cell(input int i);
-    return i == 0 || i == 2 || i == 4;
+    return i == 0 || i == 2 || i == 4 || i >= SLOT;
   endfunction
 
   task automatic read_params();
@@ -86,6 +94,7 @@ module turnstile_model #(parameter int N_READY = 74) (
       if (i < 0) $fatal(1, "turnstile_model: %s line %0d: unknown parameter %s", file, line_no, name);
       if (c >= 0) begin
         if (!per_cell(i)) $fatal(1, "turnstile_model: %s line %0d: %s has no per-cell value", file, line_no, base);
+        if (i >= SLOT && c >= 3) $fatal(1, "turnstile_model: %s line %0d: a read has slots 0 to 2", file, line_no);
         cell_value[i][c] = value;
         cell_seen[i][c] = 1;
       end else begin
@@ -100,6 +109,11 @@ module turnstile_model #(parameter int N_READY = 74) (
       gain[m] = cell_seen[0][m] ? cell_value[0][m] : base_value[0];
       pedestal_mv[m] = cell_seen[2][m] ? cell_value[2][m] : base_value[2];
       noise_uv[m] = cell_seen[4][m] ? cell_value[4][m] : base_value[4];
+    end
+    for (int k = 0; k < 3; k++) begin
+      slot_mv[k] = cell_seen[SLOT][k] ? cell_value[SLOT][k] : base_value[SLOT];
+      slot_gain[k] = cell_seen[SLOT + 1][k] ? cell_value[SLOT + 1][k] : base_value[SLOT + 1];
+      slot_curvature_per_v[k] = cell_seen[SLOT + 2][k] ? cell_value[SLOT + 2][k] : base_value[SLOT + 2];
     end
     curvature_per_v = base_value[1];
     t_ap_ns = base_value[3];
@@ -181,7 +195,8 @@ module turnstile_model #(parameter int N_READY = 74) (
   function automatic real read_level(input int c, input real t);
     real x = held(c, t) - v_mid;
     real n = noiseless ? 0.0 : noise_uv[c] * 1e-6 * gaussian();
-    return v_mid + pedestal_mv[c] * 1e-3 + gain[c] * x + curvature_per_v * x * x + n;
+    return v_mid + (pedestal_mv[c] + slot_mv[rd_idx]) * 1e-3 + (gain[c] + slot_gain[rd_idx]) * x
+           + (curvature_per_v + slot_curvature_per_v[rd_idx]) * x * x + n;
   endfunction
 
   // vout on its way from start_v at start_t towards target

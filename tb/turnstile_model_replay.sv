@@ -2,7 +2,8 @@
 // in time order (vin, rst_n, run, trig, lat, rd_en; `#` starts a comment): vin's points are
 // joined linearly, the others are steps, low until the file sets them. The clock is the decks'
 // own: rising edges at 12.75 + 25k ns, 50 % duty. Prints `read T_NS ADDR IDX VOUT_V` at each
-// falling edge of rd_valid. N_READY is set with -P (the channel decks run 22).
+// falling edge of rd_valid, and with +selects every change of the logic's bits into the analog.
+// N_READY is set with -P (the channel decks run 22).
 `timescale 1ns / 1ps
 
 module turnstile_model_replay #(parameter int N_READY = 74);
@@ -113,6 +114,14 @@ module turnstile_model_replay #(parameter int N_READY = 74);
       #(PERIOD / 2);
     end
   end
+
+  // +selects: every change of the logic's bits into the analog, for a deck that drives the
+  // channel's analog part with them (`sel T_NS WSEL RSEL RO_RST PD`, selects in hex)
+  bit show_selects = 1'b0;
+  initial show_selects = $test$plusargs("selects");
+  always @(dut.wsel or dut.rsel or dut.ro_rst or dut.pd)
+    if (show_selects)
+      $display("sel %.4f %h %h %b %b", $realtime, dut.wsel, dut.rsel, dut.ro_rst, dut.pd);
 
   // a read is complete where rd_valid falls (x to 0 at reset is not one)
   logic valid_before = 1'b0;

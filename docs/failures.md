@@ -228,3 +228,46 @@ spice/sca_array.spice).
   step count; abstol 1e-9 with vntol 10 µV saved 1 %; gear at 2e-3 took 26 % longer; gear at
   1e-4 took 3.1 times as long, and the held values of trapezoidal steps at 2e-3 stayed within
   0.09–0.24 mV of it. So the levers are devices and simulated time, not solver settings.
+
+## sca_ctrl through the OpenROAD flow
+
+- **The logic is about 22,000 µm² of cells, against an aim of a few thousand.** Synthesis alone
+  gives 19,900 µm²: 177 flip-flops of 49 µm² each make 8,700 of it, about 90 of them in the
+  15-deep sample history, and the lookups into that history by latency make wide multiplexers.
+  Area mapping (`ABC_AREA`) saved 2 %. Not mended: only a smaller history in the RTL would change
+  it, and the routed block still meets both corners.
+- **An empty antenna report looks like a missing one.** The flow's `drt_antennas.log` is empty
+  when there is no violation. Fix: flow/run.sh reads the counts from the flow's metrics
+  (`5_2_route.json`) and stops when a key is missing.
+- **The placer raised the density.** At 65 % utilisation it raised a placement density of 0.70
+  (and 0.75) to 0.77 itself. Fix: 0.80.
+
+## The real-number model and the logic's bench
+
+- **Locals initialised in their declaration inside always blocks and automatic functions.** In
+  Icarus such an initialiser runs once, so a later read used a stale cell, and in the vin
+  interpolation vvp crashed. Fix: declare at the top of the block or function, assign in its body.
+- **A ramp after a flat stretch was sampled wrong.** The model sees only changes of vin, so the
+  first point of a ramp was joined to the start of the flat stretch (a few tenths of a mV at
+  4 mV/ns). Fix: the replay testbench nudges the point that ends a flat stretch by 1 pV.
+- **Icarus reads `"\r"` as a plain `r`**, so the parameter reader cut `curvature_per_v` at its
+  first r. Fix: compare bytes with 8'd10 and 8'd13.
+- **The replay's logic never saw a reset.** `logic rst_n = 1'b0` makes no event at time 0. Fix:
+  rst_n starts unknown and is driven low at time 0.
+- **A race in the logic's bench.** Reading the bench's cycle count right after `@(posedge clk)`
+  raced the reference model's update, so one trigger landed a cycle late. Fix: every wait ends
+  1 ns after the edge.
+- **The first directed overwrite case missed the planted fault** (a valid bit cleared one cycle
+  late), because its triggers always found an older overwrite as well. Fix: the bench stalls the
+  second read so that 14 cells turn, then triggers at the first free edge with L = 12, where the
+  only overwrite is by the sample put on wsel just before the trigger.
+
+## Datasheet curves
+
+- **`let plot.vector = …` does not put the vector into that plot** in ngspice, so the noise
+  bench's `write` found nothing and its rows read "not measured". Fix: build each vector while its
+  own plot is current, then copy it with `let v = {$plot}.v`.
+- **ngspice's plot names are not fixed** (the spectrum was in `noise2`). Fix: `setplot previous`
+  straight after each `noise`, and back to the saved `$curplot`.
+- **The pedestal histogram as read has two humps**: the mismatch draw moves the whole channel by
+  −3.3 to +5.0 mV, while cells spread about their run's mean by 0.21–0.34 mV. The plot shows both.
