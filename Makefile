@@ -77,11 +77,6 @@ build/tb/turnstile_model_replay.vvp: $(MODEL_SOURCES) tb/turnstile_model_replay.
 	@mkdir -p $(@D)
 	iverilog -g2012 -P turnstile_model_replay.N_READY=$(N_READY_BENCH) -o $@ $(filter %.sv,$^)
 
-# the same with the least wake-up count: its select pattern drives the model's path deck
-build/tb/turnstile_model_replay_least.vvp: $(MODEL_SOURCES) tb/turnstile_model_replay.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -P turnstile_model_replay.N_READY=4 -o $@ $(filter %.sv,$^)
-
 .PHONY: logic-bench model-records
 logic-bench: build/tb/turnstile_model_tb.vvp
 	vvp -n $< +params=$(PARAMS) | grep -E '^(FAIL|checks|failures)'
@@ -92,8 +87,8 @@ model-records: build/tb/turnstile_model_replay.vvp
 # stimuli of the channel decks
 .PHONY: stimuli
 stimuli: build/stim/channel.json
-build/stim/channel.json: measure/stimulus.py rtl/sca_ctrl.sv build/tb/turnstile_model_replay_least.vvp
-	python3 -m measure.stimulus build/stim build/tb/turnstile_model_replay_least.vvp
+build/stim/channel.json: measure/stimulus.py rtl/sca_ctrl.sv build/tb/turnstile_model_replay.vvp
+	python3 -m measure.stimulus build/stim build/tb/turnstile_model_replay.vvp
 
 # the main job: the channel at typical, and its plot
 CHANNEL_RUN := build/signoff/turnstile.sim.channel/spec/channel/tt

@@ -1,4 +1,4 @@
-"""The channel's real-number model: its parameters from the analog part at one corner, and its
+"""The channel's real-number model: its parameters from the channel at one corner, and its
 agreement with the transistor channel.
 
     python3 -m measure.model params      parameters from the path and noise decks (model_blocks)
@@ -8,9 +8,9 @@ agreement with the transistor channel.
                                          released set that model_blocks holds the circuit to
 
 Both run as signoff command benches, which give the corner's header and cells and a run folder.
-The path deck is the channel's analog part driven by the logic's select pattern (model_path.inc):
-three DC levels give gain, curvature and pedestal, a 10 mV/ns ramp the aperture delay, a held
-cell the droop, and the read's first microseconds the readout's time constant. The noise is
+The path deck is the whole channel on the comparison deck's bench (model_path.inc): three DC
+levels give each read slot's gain, curvature and pedestal, a 10 mV/ns ramp the aperture delay, a
+held cell the droop, and a read's first nanoseconds the readout's time constant. The noise is
 benches/noise.sp's estimate. The model's parameters are read values, so every figure of the path
 deck includes the buffer, the write, the hold and the flip-around read together.
 """
@@ -201,7 +201,7 @@ def parameters(run_dir):
 
 
 def load_core(raw_path):
-    """Waves of a deck whose channel is xcore: the last part of each name."""
+    """Waves of a deck by the last part of each name (xchan.xcore.xarr.t1 as t1)."""
     waves = load(raw_path)
     return {name.split(".")[-1]: values for name, values in waves.items()}
 

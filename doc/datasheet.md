@@ -45,8 +45,10 @@ belong to `sca_ctrl` (`rtl/sca_ctrl.sv`).
 | vdd, vddl, vss | supply | | analog supply, logic supply, common ground |
 
 The logic pins are CMOS levels of vddl. The benches change the inputs 2 ns after a falling
-edge, half a cycle away from the edge that takes them. The logic's setup and hold times will
-come from the flow (see the end of the results).
+edge, half a cycle away from the edge that takes them. The routed logic is timed with its inputs
+changing between 1 ns and 5 ns after a rising edge of clk, driven by a kit buffer of drive 4,
+and its outputs loaded with 10 fF (`flow/constraint.sdc`); it meets that window at both timing
+corners (see the end of the results).
 
 ## Timing
 

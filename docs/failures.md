@@ -271,3 +271,26 @@ spice/sca_array.spice).
   straight after each `noise`, and back to the saved `$curplot`.
 - **The pedestal histogram as read has two humps**: the mismatch draw moves the whole channel by
   −3.3 to +5.0 mV, while cells spread about their run's mean by 0.21–0.34 mV. The plot shows both.
+
+## The model's agreement with the transistor channel
+
+The row model_agreement compares the model, with the parameters that the path deck of the same
+corner gives, with the transistor channel deck `model_channel` (16 cells, five levels over 0.6
+to 1.6 V, three reads a trigger), read by read. The figures of attempts 1 to 5 are from
+`signoff sim signoff/turnstile.toml model --corner tt` on the working trees of each attempt.
+
+- **The channel's read depends on more than the cell and the level.** A read moves by up to
+  3 mV with the samples written around it (neighbours stepping 0.5 V), and by a few tenths of a
+  mV with its place in the trigger (slot 2 about 0.35 mV lower in the pedestal bench). A model
+  with one gain, one curvature and one pedestal cannot follow that to 1 mV.
+- Attempt 1: a path deck awake from the operating point, four cells written once. Errors −0.9
+  to −2.2 mV.
+- Attempt 2: the same after one rotation of writes before the measured ones. Errors −0.14 to
+  −2.09 mV.
+- Attempt 3: all 16 cells in the path deck, each with its own pedestal. Errors −0.52 to −2.79 mV.
+- Attempt 4: the path deck driven by the logic's own select pattern (replayed from the model),
+  with a pedestal for each read slot, and levels stepping every cycle. Errors −1.6 to +2.5 mV.
+- Attempt 5: DC levels held for three samples (before, at and after the read sample) so that
+  neighbours match the channel's triggers, a pedestal per slot, one gain and curvature fitted by
+  least squares: fit residual 1.37 mV, the slot-1 reads at 1.6 and 0.6 V were 2.3 and 1.0 mV off
+  the common line.
