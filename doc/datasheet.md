@@ -187,11 +187,34 @@ DRC clean and LVS matched:
 
 ### Real-number model, logic bench and flow
 
-**To be completed.** The rows model_agreement, logic_bench, logic_checks, flow_violations,
-flow_slack_slow and flow_slack_fast were not measured in this run: the real-number model of the
-channel, the logic's self-checking bench around it and the logic's run through the kit's
-OpenROAD flow are not built yet. Their figures, and the logic's setup and hold times at its
-pins, go here.
+MODEL_PLACEHOLDER
+
+The logic's own bench (`tb/turnstile_model_tb.sv`, `make logic-bench`) runs sca_ctrl inside the
+model in Icarus and checks it against a reference of its own: the write pointer skipping held
+cells, every latency code (4 to 12 as given, lower and higher codes clamped), three reads a
+trigger, trig_lost while busy, before ready and for overwritten samples, SLEEP entered and left
+during a hold and during a read, and rd_en held low. In `signoff sim signoff/turnstile.toml logic
+flow` at commit 023e74f it made 10,078 checks of 53 kinds (one kind for each latency code) with
+no failure (rows logic_bench, logic_checks). The planted fault valid_cleared_late (a sample's valid
+bit cleared one cycle late) fails it.
+
+sca_ctrl goes through the kit's stock OpenROAD flow (`flow/run.sh`, `make flow`) at 40 MHz, with
+the slow and fast timing corners and a 5 % derate on cells and nets. In the same run it placed
+1,788 cells (21,876 µm²) in a 44,092 µm² block and routed them with no DRC or antenna violation
+(flow_violations 0). The worst slacks are hold slacks, 0.318 ns at the slow corner and 0.107 ns
+at the fast one (flow_slack_slow, flow_slack_fast); the setup slacks are 4.902 and 6.317 ns. The
+flow took 281 s of wall time and 406 s of CPU time. The picture shows the routed block from that
+flow (`make flow-plot`).
+
+![sca_ctrl routed](../docs/sca_ctrl_routed.png)
+
+The flow's final power report, without simulated activity (its default toggle rates), gives
+0.87 mW for the logic at the slow corner and 1.33 mW at the fast one, of which the clock tree and
+the flip-flops' clock pins take about two thirds. That power is not in the RUN power row, whose
+decks run the logic as RTL, and the logic does not gate its own clock in SLEEP. So the macro's
+RUN power with its logic is above the 8 mW of the specification at typical by this estimate, and
+clk must be stopped outside the macro to bring the logic to leakage in SLEEP. Both stay open in
+`signoff/pending`.
 
 ## Curves
 
