@@ -81,8 +81,10 @@ build/tb/turnstile_model_replay.vvp: $(MODEL_SOURCES) tb/turnstile_model_replay.
 logic-bench: build/tb/turnstile_model_tb.vvp
 	vvp -n $< +params=$(PARAMS) | grep -E '^(FAIL|checks|failures)'
 
+# the records run on the released parameters of the typical corner
+RECORD_PARAMS ?= model/params/tt.txt
 model-records: build/tb/turnstile_model_replay.vvp
-	python3 -m measure.model_records $< $(PARAMS) build/records
+	python3 -m measure.model_records $< $(RECORD_PARAMS) build/records
 
 # stimuli of the channel decks
 .PHONY: stimuli

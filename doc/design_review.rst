@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reviewers who had no part in it and
-saw only the requirements and the plan. The first round produced findings F1 to F8, the second
-cases R1 to R6; a review of the first channel on transistors gave R7 to R11, and the plan's drawn array R12. Each row gives the failing case, its severity, the fix (or why there is none), the
-test or run that covers it, and its status in this tree. "Logic unit bench" is
+The review of the plan gave findings F1 to F8 and cases R1 to R6. The first channel on
+transistors gave R7 to R11, the drawn array R12, and the model, the logic's bench and flow and
+the datasheet R13 to R16. Each row gives the failing case, its severity, the fix (or why there
+is none), the test or run that covers it, and its status in this tree. "Logic unit bench" is
 ``tb/sca_ctrl_tb.sv`` (``make ctrl-unit``, row ``ctrl_unit_failures``); "channel bench" is
 ``benches/channel.sp`` with ``measure/channel.py``.
 
@@ -185,3 +185,33 @@ test or run that covers it, and its status in this tree. "Logic unit bench" is
        read, through the wiring and the held cells) at every corner. Planted fault
        array_rinv_via_missing (a via left out) fails lvs.
      - See the README's results.
+   * - R13
+     - The model's parameters came from the analog part alone, awake from its operating point
+       with the logic's selects replayed as sources. Its pedestal differed from the channel's by
+       up to 3.5 mV at ss and ff, and a read of the channel also moves by a few tenths of a mV
+       with its slot and its cell.
+     - high
+     - The path deck is the whole channel with its logic on the comparison deck's bench (three
+       DC levels and a ramp, three reads each), and every read slot has its own pedestal, gain
+       and curvature. Seven attempts are in docs/failures.md.
+     - model at every corner (model_agreement); model_blocks at tt holds the released set in
+       model/params to the circuit (model_released). Planted fault readout_dummy_on_phx.
+     - Not met: 0.76 to 1.27 mV against 1 mV (signoff sim of model at 9b61c45); in
+       signoff/pending. A pedestal for each cell is the next step.
+   * - R15
+     - The RUN power row is taken in decks that run sca_ctrl as RTL, so the logic's own power
+       is not in it. The flow's power report without simulated activity gives 0.87 mW at the
+       slow corner and 1.33 mW at the fast one, against the plan's 0.12 mW, and the RTL does not
+       gate its clock in SLEEP as the architecture has it.
+     - high
+     - None yet. The datasheet tells the integrator to stop clk in SLEEP.
+     - The flow's final report (flow/run.sh).
+     - Open, in signoff/pending (power_run_logic, sleep_clock_gating).
+   * - R16
+     - The logic takes 21,876 µm² of cells, 177 flip-flops of which about 90 hold the 15-deep
+       sample history, shifted every cycle.
+     - low
+     - None yet. A history written in place by the write pointer would toggle one entry a
+       cycle instead of all of them, for less power too (R15).
+     - flow/run.sh (cells and area in its log).
+     - Open.

@@ -9,7 +9,7 @@ agreement with the transistor channel.
 
 Both run as signoff command benches, which give the corner's header and cells and a run folder.
 The path deck is the whole channel on the comparison deck's bench (model_path.inc): three DC
-levels give each read slot's gain, curvature and pedestal, a 10 mV/ns ramp the aperture delay, a
+levels give the gain, curvature and pedestal, a 10 mV/ns ramp the aperture delay, a
 held cell the droop, and a read's first nanoseconds the readout's time constant. The noise is
 benches/noise.sp's estimate. The model's parameters are read values, so every figure of the path
 deck includes the buffer, the write, the hold and the flip-around read together.
@@ -78,11 +78,11 @@ def simulate(name, text, run_dir):
 def path_params(w, plan):
     """Parameters from the path deck's waves (time, vout and the plates of a held cell). Each
     read at a DC level, less the droop over its own hold, is fitted by least squares as
-        read - v_mid = pedestal + slot[k] + (gain + slot_gain[k]) x + (curvature + slot_curv[k]) x^2
-    with x the written level less v_mid and the slot terms zero for the first read of a trigger
-    (k = 0): each read slot of the transistor channel has a gain and bow of its own. The deck
-    reads each slot at three levels, so the fit is exact; the ramp's reads then give the
-    aperture delay."""
+        read - v_mid = pedestal + gain x + curvature x^2
+    with x the written level less v_mid; the ramp's reads then give the aperture delay. The
+    model's slot terms stay zero. Fitted exactly through each slot's three reads, they took up
+    the pedestals of the cells those reads happened to use, and the model's transfer then bowed
+    by 2 mV where the channel's bows by 0.6 mV (docs/failures.md)."""
     t, vout = w["time"], w["vout"]
     mid = plan["mid"]
     reads = plan["reads"]
@@ -97,27 +97,20 @@ def path_params(w, plan):
     y = value - mid - droop * hold
 
     fitted = [k for k, r in enumerate(reads) if r["level"] != "ramp"]
-    rows = []
-    for k in fitted:
-        x = reads[k]["level"] - mid
-        s1, s2 = float(reads[k]["slot"] == 1), float(reads[k]["slot"] == 2)
-        rows.append([1.0, s1, s2, x, s1 * x, s2 * x, x * x, s1 * x * x, s2 * x * x])
-    rows = np.array(rows)
+    x = np.array([reads[k]["level"] - mid for k in fitted])
+    rows = np.column_stack([np.ones_like(x), x, x * x])
     if np.linalg.matrix_rank(rows) < rows.shape[1]:
         raise MeasureError("the path deck's reads do not determine the model's parameters")
     solution = np.linalg.lstsq(rows, y[fitted], rcond=None)[0]
-    pedestal, slot1, slot2, gain, gain1, gain2, curvature, curv1, curv2 = solution
+    pedestal, gain, curvature = solution
     residual = float(np.max(np.abs(rows @ solution - y[fitted])))
-    offset, slope, bow = (0.0, slot1, slot2), (gain, gain + gain1, gain + gain2), \
-        (curvature, curvature + curv1, curvature + curv2)
 
     # the ramp's three reads, each against the ramp's level at its own sample
     delays = []
     for k, r in enumerate(reads):
         if r["level"] == "ramp":
-            s = r["slot"]
-            x = solve_level(y[k] - pedestal - offset[s], slope[s], bow[s])
-            delays.append((r["ramp_ns"] * plan["ramp"]["v_per_ns"] - x) / plan["ramp"]["v_per_ns"])
+            level = solve_level(y[k] - pedestal, gain, curvature)
+            delays.append((r["ramp_ns"] * plan["ramp"]["v_per_ns"] - level) / plan["ramp"]["v_per_ns"])
     if len(delays) != 3:
         raise MeasureError("the path deck has no ramp trigger")
 
@@ -135,11 +128,7 @@ def path_params(w, plan):
     return {"gain": float(gain), "curvature_per_v": float(curvature), "pedestal_mv": float(pedestal * 1e3),
             "t_ap_ns": float(np.mean(delays)), "droop_mv_per_us": float(droop * 1e3),
             "tau_read_ns": float(tau * 1e9), "v_mid": float(mid), "slot_mv": 0.0,
-            "slot_gain": 0.0, "slot_curvature_per_v": 0.0,
-            "slot_mv[1]": float(slot1 * 1e3), "slot_mv[2]": float(slot2 * 1e3),
-            "slot_gain[1]": float(gain1), "slot_gain[2]": float(gain2),
-            "slot_curvature_per_v[1]": float(curv1), "slot_curvature_per_v[2]": float(curv2),
-            "fit_mv": residual * 1e3}
+            "slot_gain": 0.0, "slot_curvature_per_v": 0.0, "fit_mv": residual * 1e3}
 
 
 def solve_level(y, gain, curvature):

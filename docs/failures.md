@@ -294,3 +294,24 @@ to 1.6 V, three reads a trigger), read by read. The figures of attempts 1 to 5 a
   neighbours match the channel's triggers, a pedestal per slot, one gain and curvature fitted by
   least squares: fit residual 1.37 mV, the slot-1 reads at 1.6 and 0.6 V were 2.3 and 1.0 mV off
   the common line.
+- Attempt 6: each slot with a gain and curvature of its own as well, fitted exactly from the
+  slot's three levels (commit 023e74f, all five corners): 1.28 (fs) to 4.80 mV (ss). At ss the
+  path deck's pedestal was +5.1 mV against about +1.3 mV in the channel, at ff −4.8 against
+  −1.5. So the path deck itself read differently from the channel: it ran the analog part awake
+  from the operating point with the logic's selects replayed as sources, where the channel
+  starts in SLEEP and runs its logic through d_cosim.
+- Attempt 7: the path deck became the whole channel with its logic, on the comparison deck's
+  bench, four triggers at 1.1, 1.6 and 0.6 V and on the ramp (commit 9b61c45, all five corners):
+  1.04 (tt), 0.76 (ss), 1.27 (ff), 1.15 (sf) and 1.01 mV (fs). The pedestals now agree within
+  about 0.3 mV.
+- **What is left follows the cell.** Read by read, the errors of attempt 7 stay within ±0.7 mV,
+  and a cell read twice in the comparison deck (cells 1, 3 and 15, in different slots and at
+  different levels) is off by much the same amount both times. So the extracted channel has a
+  pedestal of its own in each cell, without mismatch, of a few tenths of a mV. The path deck reads
+  only ten of the sixteen cells (eight at a DC level), and fits each slot exactly through three cells, so a cell's
+  offset becomes that slot's gain or curvature. Refitting the waves of attempt 7 offline with one
+  gain and curvature and no slot terms gives 0.74 to 1.18 mV; that fit was chosen after the
+  comparison was seen, so it is not taken. Next: a pedestal for each cell (the model has
+  `pedestal_mv[c]`), which needs seven DC triggers to reach all sixteen cells, a path deck of
+  about 3.4 µs instead of 2.1 µs and about 60 more CPU minutes in CI, unless the path and comparison
+  decks become one deck. model_agreement stays in `signoff/pending` with the figures of attempt 7.
