@@ -198,6 +198,22 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        model/params to the circuit (model_released). Planted fault readout_dummy_on_phx.
      - Not met: 0.76 to 1.27 mV against 1 mV (signoff sim of model at 9b61c45); in
        signoff/pending. A pedestal for each cell is the next step.
+   * - R14
+     - The noise bench biases the buffer and readout with ideal 10 µA sinks in place of
+       sca_bias, which the specification does not allow, and so do the two loop benches. sca_bias
+       gives 7.5 to 14.0 µA over the corners, and its own noise reaches vout through the
+       readout's 20× tail. With sca_bias in the noise bench, ff reads 208.7 µV against 200
+       (noise at ff and tt on a working copy of 023e74f).
+     - high
+     - Not in this tree yet. A change that holds every block row at the five corners: the bias
+       core at 4 µm length (M1, M5 to M7 and M9 at 4/4 µm, M2 16/4, M3 and M4 8/4), and in the
+       readout Cc 4.0 pF, a 24× tail, a 43.2 µm mirror and Rz 1.3 µm; the noise is then 144.5 to
+       198.1 µV with sca_bias in the bench. It slows the readout by about 15 %, so it must pass
+       the channel decks first. An RC filter on the readout's tail gate met the noise but broke
+       readout_wake and rail_start_read (docs/failures.md).
+     - The noise, loop, bias, sleep, rail-start, phase-generator and write-pulse benches of that
+       change at every corner (signoff sim on the working copy).
+     - Open, in signoff/pending (bias_in_benches).
    * - R15
      - The RUN power row is taken in decks that run sca_ctrl as RTL, so the logic's own power
        is not in it. The flow's power report without simulated activity gives 0.87 mW at the

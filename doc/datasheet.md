@@ -174,9 +174,10 @@ configuration "on the schematic" whatever its decks held. The table is written b
 | a read that starts with vout at either rail gives the same sample (rail_start_read) | at most 0.5 | 0.162 | 0.298 | 0.0786 | 0.147 | 0.176 | mV | schematic | met on the schematic |
 
 The two stretch rows, noise and pedestal sigma, are missed at every corner. Two rows are met
-with little margin at ff: the noise (198.7 µV of 200) and the buffer's phase margin (60.55° of
-60). RUN power is a row at typical only; the channel runs of the same sign-off draw 5.18 mW at
-ss, 11.34 mW at ff, 7.92 mW at sf and 7.48 mW at fs.
+with little margin at ff: the noise (198.7 µV of 200, with ideal bias sinks in its bench, see
+the curves) and the buffer's phase margin (60.55° of 60). RUN power is a row at typical only;
+the channel runs of the same sign-off draw 5.18 mW at ss, 11.34 mW at ff, 7.92 mW at sf and
+7.48 mW at fs, without the logic's own power (see the end of the results).
 
 The drawn array is also judged alone (`signoff/sca_array.toml`), in the same sign-off, with kit
 DRC clean and LVS matched:
@@ -242,7 +243,9 @@ writes its spectra; its figures equal those of the CI sign-off at tt (track 121.
 116.5 µV, total 174.8 µV). The reset kT/C frozen on rinv (45.9 µV at tt) is added to the total
 and is not in the curves, and the shaper's 1 kΩ (dashed) is the source's, not the channel's.
 ngspice has no periodic noise analysis, so the figure of this clocked circuit is an estimate.
-In this bench ideal 10 µA sinks bias the amplifiers in place of sca_bias.
+In this bench ideal 10 µA sinks bias the amplifiers in place of sca_bias. With sca_bias
+in their place the ff figure is 208.7 µV, above the 200 µV of the specification; a fix is in
+the design review (R14) and the item is open in `signoff/pending`.
 
 ![input-referred noise density](../docs/noise_spectrum.png)
 

@@ -315,3 +315,23 @@ to 1.6 V, three reads a trigger), read by read. The figures of attempts 1 to 5 a
   `pedestal_mv[c]`), which needs seven DC triggers to reach all sixteen cells, a path deck of
   about 3.4 µs instead of 2.1 µs and about 60 more CPU minutes in CI, unless the path and comparison
   decks become one deck. model_agreement stays in `signoff/pending` with the figures of attempt 7.
+
+## The noise bench with the channel's own bias
+
+These runs were made on a working copy of commit 023e74f with sca_bias in the noise bench in
+place of its ideal 10 µA sinks (signoff sim of noise and the block benches at each corner); the
+change is not in this tree yet (doc/design_review.rst, R14).
+
+- **The ideal sinks hid 10 µV at ff.** With sca_bias the ff noise read 208.7 µV against 198.7.
+  The constant-gm current is 13.97 µA at ff (85 °C, low-corner rppd), and ideal sinks at that
+  current gave 204.3 µV. The rest is the bias block's own noise, 42.5 µV in quadrature in the read
+  term, copied 20 times by the readout's tail; its 1/f part comes from the beta-multiplier's
+  2 × 2 µm diode. Fix found: the bias core at 4 µm length and the readout at Cc 4.0 pF with a 24×
+  tail and Rz 1.3 µm, 144.5 to 198.1 µV over the five corners.
+- **An RC filter on the readout's tail gate broke the rail-start read.** 50 kΩ of rppd with 4 pF
+  of MIM, shorted in SLEEP and in the wake pulse, met the noise row (197.6 µV at ff), but
+  readout_wake reached 537 ns at ss and rail_start_read 0.88 to 3.48 mV. A large step lets Rb
+  pull ib about 75 mV off for some 20 ns, and the filtered gate holds that error for its time
+  constant. Smaller filters (12.5 kΩ with 2 or 1 pF) still read 1.0 to 3.7 mV at tt. Reverted.
+- **A larger Cc starves the rail-start read unless the tail grows with it.** Cc 4.0 pF on the 20×
+  tail read 29.9 mV at ss; with a 24× tail it reads 0.376 mV.
