@@ -189,15 +189,17 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
      - The model's parameters came from the analog part alone, awake from its operating point
        with the logic's selects replayed as sources. Its pedestal differed from the channel's by
        up to 3.5 mV at ss and ff, and a read of the channel also moves by a few tenths of a mV
-       with its slot and its cell.
+       with its cell.
      - high
      - The path deck is the whole channel with its logic on the comparison deck's bench (three
-       DC levels and a ramp, three reads each), and every read slot has its own pedestal, gain
-       and curvature. Seven attempts are in docs/failures.md.
+       DC levels and a ramp, three reads each), fitted with one pedestal, gain and curvature.
+       Eight attempts are in docs/failures.md.
      - model at every corner (model_agreement); model_blocks at tt holds the released set in
-       model/params to the circuit (model_released). Planted fault readout_dummy_on_phx.
-     - Not met: 0.76 to 1.27 mV against 1 mV (signoff sim of model at 9b61c45); in
-       signoff/pending. A pedestal for each cell is the next step.
+       model/params to the circuit (model_released). Planted fault readout_dummy_on_phx (the
+       readout's reset dummy on the wrong phase) moves the pedestal to 17.7 mV and fails
+       model_released by 17.1 mV (signoff sim of model_blocks on a patched copy of f7e6d9b).
+     - Met at four corners, 0.74 to 0.94 mV; missed at ss, 1.18 mV against 1 (signoff sim of
+       model at efbda4e); in signoff/pending. A pedestal for each cell is the next step.
    * - R14
      - The noise bench biases the buffer and readout with ideal 10 µA sinks in place of
        sca_bias, which the specification does not allow, and so do the two loop benches. sca_bias

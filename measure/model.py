@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.channel import load, read_table
-from measure.waves import MeasureError, at, crossings
+from measure.waves import MeasureError, at
 
 ROOT = Path(__file__).resolve().parent.parent
 STIM = ROOT / "build" / "stim"

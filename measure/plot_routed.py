@@ -11,7 +11,7 @@ OUT = "docs/sca_ctrl_routed.png"
 def main():
     view = open_view(GDS, "run flow/run.sh first")
     view.zoom_fit()
-    view.save_image(OUT, 800, 800)
+    view.save_image(OUT, 520, 520)
     print(f"wrote {OUT}")
 
 

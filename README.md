@@ -35,7 +35,8 @@ their reasons. The table is made by `measure/results_table.py` from that run's
 `spec/values.csv` and `spec/table.md`. In that run the planted fault write_well_at_vdd crashed
 its bench instead of failing its row (docs/failures.md); cell_rw was mended after it (commit
 a09a693, its rows re-run at every corner by `signoff sim`, the same figures) and the fault, on a
-patched copy, reads 43.4 Ω at tt against 30.
+patched copy, reads 43.4 Ω at tt against 30. The model, the logic's bench and the flow were not
+built at that commit: their rows come from the `signoff sim` runs named in their status.
 
 | row | limit | tt | ss | ff | sf | fs | unit | status |
 |---|---|---|---|---|---|---|---|---|
@@ -54,13 +55,14 @@ patched copy, reads 43.4 Ω at tt against 30.
 | input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 69.05 | 77.29 | 60.55 | 70.72 | 67.25 | deg | met on the schematic |
 | readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 72.62 | 78.98 | 65.92 | 75.8 | 69.13 | deg | met on the schematic |
 | beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.04624 | 0.0473 | 0.04432 | 0.04257 | 0.04941 | us | met on the schematic |
-| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 |  |  |  |  |  | mV | not measured |
-| self-checking logic bench around the model: failures (logic_bench) | at most 0 |  |  |  |  |  |  | not measured |
-| self-checking logic bench around the model: checks made (logic_checks) | at least 30 |  |  |  |  |  |  | not measured |
+| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 | 0.7429 | 1.176 | 0.9357 | 0.8717 | 0.8432 | mV | missed at ss (signoff sim of model at efbda4e) |
+| released model parameters against the corner's own path deck (model_released) | at most 1 | 0.00018 |  |  |  |  | mV | met (signoff sim of model_blocks at f7e6d9b) |
+| self-checking logic bench around the model: failures (logic_bench) | at most 0 | 0 |  |  |  |  |  | met (signoff sim of logic at 023e74f) |
+| self-checking logic bench around the model: checks made (logic_checks) | at least 30 | 10078 |  |  |  |  |  | met (signoff sim of logic at 023e74f) |
 | reset test in Icarus: outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  |  | met |
-| logic through the kit's stock OpenROAD flow: routing violations (flow_violations) | at most 0 |  |  |  |  |  |  | not measured |
-| logic: worst setup or hold slack at the slow corner, 5% derate (flow_slack_slow) | at least 0 |  |  |  |  |  | ns | not measured |
-| logic: worst setup or hold slack at the fast corner, 5% derate (flow_slack_fast) | at least 0 |  |  |  |  |  | ns | not measured |
+| logic through the kit's stock OpenROAD flow: routing violations (flow_violations) | at most 0 | 0 |  |  |  |  |  | met (signoff sim of flow at 023e74f) |
+| logic: worst setup or hold slack at the slow corner, 5% derate (flow_slack_slow) | at least 0 | 0.318 |  |  |  |  | ns | met (signoff sim of flow at 023e74f) |
+| logic: worst setup or hold slack at the fast corner, 5% derate (flow_slack_fast) | at least 0 | 0.107 |  |  |  |  | ns | met (signoff sim of flow at 023e74f) |
 | each read comes from the cell that the logic wrote its sample into (channel_cells) | at most 0 | 0 | 0 | 0 | 0 | 0 |  | met on the schematic |
 | with the shipped wake-up count, the first samples the logic accepts are written within 2 us of run (wake_shipped) | at most 2 | 1.935 | 1.935 | 1.935 | 1.935 | 1.935 | us | met on the schematic |
 | and the pedestal is within 1 mV of settled before the first of them is written (wake_shipped_settled) | at least 0 | 1.425 | 1.4 | 1.425 | 1.425 | 1.425 | us | met on the schematic |
@@ -133,6 +135,12 @@ phase generator's bench 17 and every other bench together under 9. With eight de
 a channel-level deck costs about 6.6 CPU minutes a simulated µs. So the aim of 200 CPU minutes is
 not met: the whole run took 71 minutes on 8 cores (below the 6,000 s asked for), but on a 2-core
 machine it would take over four hours and miss CI's two hours.
+
+The model's benches, not in that run, add about 190 CPU minutes: in `signoff sim
+signoff/turnstile.toml model` at commit efbda4e (five decks side by side) the five corners took
+163 (72 for the path decks of 2.09 µs, 90 for the comparison decks of 2.41 µs), and model_blocks
+and its planted fault run one path deck each at tt. So CI's sign-off is now about 740 CPU
+minutes of ngspice.
 
 Where the time goes, from `rusage all` on the first 700 ns of the tt channel deck (tree of
 commit ffbc7ca, about 850 PSP devices, ngspice alone on the machine): 6,050 accepted and 2,221
@@ -221,12 +229,12 @@ The picture is made by `measure/plot_layout.py` (the left dummy and cells 0 to 2
 
 ### Benches
 
-The channel-level decks (`channel`, `pedestal`, `droop`, `wake`) start in SLEEP, raise run and
-read only after `ready`. To keep CI's time, the channel, pedestal and droop decks run the logic
-with a wake-up count of 22 cycles (0.55 µs, past the buffer's own wake-up of at most 0.49 µs)
-instead of the shipped 74; the wake deck runs the least count
-(4) and reports both the analog's own wake-up time and whether the first samples the shipped logic
-would accept are settled. The unit testbench checks the shipped count itself.
+The channel-level decks (`channel`, `pedestal`, `droop`, `wake`, and the model's `model_path` and
+`model_channel`) start in SLEEP, raise run and read only after `ready`. To keep CI's time, all
+but the wake deck run the logic with a wake-up count of 22 cycles (0.55 µs, past the buffer's own
+wake-up of at most 0.49 µs) instead of the shipped 74; the wake deck runs the least count (4) and
+reports both the analog's own wake-up time and whether the first samples the shipped logic would
+accept are settled. The unit testbench checks the shipped count itself.
 
 
 ### Model, logic bench and flow
@@ -246,11 +254,22 @@ aperture delay, droop, readout time constant) and the noise bench. The slot term
 per-cell values are zero in the released sets (docs/failures.md says why). The bench `model`
 then runs the transistor channel at five levels over 0.6 to 1.6 V (`benches/model_channel.sp`,
 15 reads) and the model, in Icarus, on the same stimulus, and compares them read by read.
-AGREE_LINE
+In `signoff sim signoff/turnstile.toml model` at commit efbda4e the largest difference was
+0.74 mV at tt, 1.18 at ss, 0.94 at ff, 0.87 at sf and 0.84 at fs, against the specification's
+1 mV, so model_agreement is met at four corners and missed at ss; it stays in
+`signoff/pending`. What is left follows the cell: the extracted channel reads each cell a few
+tenths of a mV apart, and the path deck does not reach every cell (docs/failures.md, eight
+attempts).
 
 The released sets are in `model/params/` (generated by `python3 -m measure.model release`), and
-the bench `model_blocks` holds the typical one to the circuit (row model_released). `make
-model-records` runs the records too long for CI on the typical set: RECORDS_LINE
+the bench `model_blocks` holds the typical one to the circuit (row model_released, 0.00018 mV,
+the rounding of the released file). The planted fault readout_dummy_on_phx, the readout's reset
+dummy driven by the wrong phase, moves the pedestal to 17.7 mV and fails that row by 17.1 mV
+(signoff sim of model_blocks on a patched copy of f7e6d9b). `make
+model-records` runs the records too long for CI on the typical set: an endpoint INL over
+1,001 levels of 0.056 mV (the model's own bow; the channel's staircase reads 0.56 mV at tt,
+because its cells differ), a noise of 174.1 µV rms over 10,000 reads of 1.1 V, and the latency
+scan, in which codes 0 to 3 act as 4, 4 to 12 as given and 13 to 15 as 12.
 
 The logic's own bench (`make logic-bench`, also in `make test`) and the logic's run through the
 kit's stock OpenROAD flow (`make flow`, `flow/run.sh`, 40 MHz, slow and fast corners, 5 % derate)

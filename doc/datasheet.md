@@ -128,7 +128,9 @@ holds the drawn array, as a capacitance-only extraction, with the other blocks a
 schematic means that the deck has no array, at most a single storage cell; logic means the
 logic alone in Icarus. The status is signoff's own, which names every figure of this
 configuration "on the schematic" whatever its decks held. The table is written by
-`python3 -m measure.results_table signoff/turnstile.toml SPEC_DIR --netlist`.
+`python3 -m measure.results_table signoff/turnstile.toml SPEC_DIR --netlist`. The model, the
+logic's bench and the flow were not built at that commit: their rows come from the `signoff sim`
+runs named in their status.
 
 | row | limit | tt | ss | ff | sf | fs | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -147,13 +149,14 @@ configuration "on the schematic" whatever its decks held. The table is written b
 | input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 69.05 | 77.29 | 60.55 | 70.72 | 67.25 | deg | extracted | met on the schematic |
 | readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 72.62 | 78.98 | 65.92 | 75.8 | 69.13 | deg | schematic | met on the schematic |
 | beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.04624 | 0.0473 | 0.04432 | 0.04257 | 0.04941 | us | schematic | met on the schematic |
-| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 |  |  |  |  |  | mV |  | not measured |
-| self-checking logic bench around the model: failures (logic_bench) | at most 0 |  |  |  |  |  |  |  | not measured |
-| self-checking logic bench around the model: checks made (logic_checks) | at least 30 |  |  |  |  |  |  |  | not measured |
+| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 | 0.7429 | 1.176 | 0.9357 | 0.8717 | 0.8432 | mV | extracted, and the model | missed at ss (signoff sim of model at efbda4e) |
+| released model parameters against the corner's own path deck (model_released) | at most 1 | 0.00018 |  |  |  |  | mV | extracted, and the model | met (signoff sim of model_blocks at f7e6d9b) |
+| self-checking logic bench around the model: failures (logic_bench) | at most 0 | 0 |  |  |  |  |  | logic | met (signoff sim of logic at 023e74f) |
+| self-checking logic bench around the model: checks made (logic_checks) | at least 30 | 10078 |  |  |  |  |  | logic | met (signoff sim of logic at 023e74f) |
 | reset test in Icarus: outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  |  | logic | met |
-| logic through the kit's stock OpenROAD flow: routing violations (flow_violations) | at most 0 |  |  |  |  |  |  |  | not measured |
-| logic: worst setup or hold slack at the slow corner, 5% derate (flow_slack_slow) | at least 0 |  |  |  |  |  | ns |  | not measured |
-| logic: worst setup or hold slack at the fast corner, 5% derate (flow_slack_fast) | at least 0 |  |  |  |  |  | ns |  | not measured |
+| logic through the kit's stock OpenROAD flow: routing violations (flow_violations) | at most 0 | 0 |  |  |  |  |  | routed logic | met (signoff sim of flow at 023e74f) |
+| logic: worst setup or hold slack at the slow corner, 5% derate (flow_slack_slow) | at least 0 | 0.318 |  |  |  |  | ns | routed logic | met (signoff sim of flow at 023e74f) |
+| logic: worst setup or hold slack at the fast corner, 5% derate (flow_slack_fast) | at least 0 | 0.107 |  |  |  |  | ns | routed logic | met (signoff sim of flow at 023e74f) |
 | each read comes from the cell that the logic wrote its sample into (channel_cells) | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted | met on the schematic |
 | with the shipped wake-up count, the first samples the logic accepts are written within 2 us of run (wake_shipped) | at most 2 | 1.935 | 1.935 | 1.935 | 1.935 | 1.935 | us | extracted | met on the schematic |
 | and the pedestal is within 1 mV of settled before the first of them is written (wake_shipped_settled) | at least 0 | 1.425 | 1.4 | 1.425 | 1.425 | 1.425 | us | extracted | met on the schematic |
@@ -188,7 +191,27 @@ DRC clean and LVS matched:
 
 ### Real-number model, logic bench and flow
 
-MODEL_PLACEHOLDER
+The real-number model (`model/turnstile_model.sv`) is sca_ctrl itself with the analog around it
+as equations: a written cell keeps vin at the rising edge less the aperture delay and droops
+while it is held, and a read gives v_mid + pedestal + gain·x + curvature·x² plus noise, with x
+the held value less v_mid, reached with the readout's time constant. Its parameters at each
+corner come from the whole channel at three DC levels and on a ramp, and from the noise bench
+(`measure/model.py`). These are the sets released in `model/params`, from `signoff sim
+signoff/turnstile.toml model` at commit efbda4e:
+
+| corner | gain | curvature (1/V) | pedestal (mV) | t_ap (ns) | droop (mV/µs) | τ read (ns) | noise (µV) | agreement (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.99994 | -0.00018 | 0.63 | 0.30 | -0.31 | 5.93 | 174.8 | 0.74 |
+| ss | 0.99866 | 0.00061 | 1.52 | 0.18 | -0.42 | 8.13 | 153.8 | 1.18 |
+| ff | 1.00042 | -0.00117 | -1.24 | 0.22 | -0.13 | 4.41 | 198.7 | 0.94 |
+| sf | 1.00005 | -0.00044 | -0.84 | -0.04 | -0.33 | 6.23 | 160.9 | 0.87 |
+| fs | 0.99984 | 0.00008 | 1.34 | 0.40 | -0.30 | 5.74 | 188.2 | 0.84 |
+
+The agreement is the largest difference over the 15 reads of the transistor channel at 0.6,
+0.85, 1.1, 1.35 and 1.6 V (row model_agreement, at most 1 mV). It is missed at ss, so the row is
+open in `signoff/pending`. The channel's cells read a few tenths of a mV apart, without
+mismatch, and the released sets carry one pedestal for all cells. The model supports a pedestal
+for each cell, which a longer path deck would give.
 
 The logic's own bench (`tb/turnstile_model_tb.sv`, `make logic-bench`) runs sca_ctrl inside the
 model in Icarus and checks it against a reference of its own: the write pointer skipping held
@@ -216,6 +239,25 @@ decks run the logic as RTL, and the logic does not gate its own clock in SLEEP. 
 RUN power with its logic is above the 8 mW of the specification at typical by this estimate, and
 clk must be stopped outside the macro to bring the logic to leakage in SLEEP. Both stay open in
 `signoff/pending`.
+
+## Cost of the benches
+
+ngspice's analysis time, the unit of CI's time, summed from the run logs. The transistor rows
+come from the CI sign-off of 2515242 (550 CPU minutes in all, 4,282 s of wall time on 8 cores),
+the model's from `signoff sim signoff/turnstile.toml model` at commit efbda4e, with five decks
+side by side.
+
+| bench | runs | CPU minutes | what one run simulates |
+|---|---|---|---|
+| pedestal | 15 | 270 | the channel, 3.06 µs, seven triggers at 1.1 V (three mismatch seeds a corner) |
+| channel | 5 | 119 | the channel, eight triggers: ramps, a nine-level staircase, three pulses |
+| droop | 5 | 73 | the channel, cells held at 85 °C |
+| wake | 5 | 62 | the channel, 1.1 µs of SLEEP, then run |
+| model | 5 | 163 | the channel at three levels and a ramp (2.09 µs, 72 min in all) and at five levels (2.41 µs, 90 min in all), and the noise bench |
+| model_blocks | 1 | 15.6 | the first of those decks at tt (signoff sim at f7e6d9b) |
+| phase generator, every block bench | | under 26 | |
+
+The logic's bench takes a few seconds of Icarus, and its flow about 7 CPU minutes of OpenROAD.
 
 ## Curves
 
@@ -255,5 +297,12 @@ delay and pedestal.
 
 ![channel at typical](../docs/channel_tt.png)
 
-The curves are drawn by `python3 -m measure.plot_datasheet RUN_ROOT docs [NOISE_ROOT]` and the
-channel plot by `measure/plot_channel.py`.
+The storage array is drawn in Magic by `layout/sca_array.tcl`: eighteen identical 28 × 74 µm
+tiles, a dummy at each end, 37,145 µm² in all. The picture shows the left dummy and cells 0 to 2,
+the capacitor at the bottom of each tile, its switches above it, then the buses.
+
+![the array's layout, left end](../docs/sca_array_layout.png)
+
+The curves are drawn by `python3 -m measure.plot_datasheet RUN_ROOT docs [NOISE_ROOT]`, the
+channel plot by `measure/plot_channel.py`, and the two layouts by `measure/plot_layout.py` and
+`measure/plot_routed.py`.
