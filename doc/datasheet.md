@@ -150,7 +150,7 @@ runs named in their status.
 | readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 72.62 | 78.98 | 65.92 | 75.8 | 69.13 | deg | schematic | met on the schematic |
 | beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.04624 | 0.0473 | 0.04432 | 0.04257 | 0.04941 | us | schematic | met on the schematic |
 | real-number model against the transistor channel at five input levels (model_agreement) | at most 1 | 0.7429 | 1.176 | 0.9357 | 0.8717 | 0.8432 | mV | extracted, and the model | missed at ss (signoff sim of model at efbda4e) |
-| released model parameters against the corner's own path deck (model_released) | at most 1 | 0.00018 |  |  |  |  | mV | extracted, and the model | met (signoff sim of model_blocks at f7e6d9b) |
+| released model parameters against the corner's own path deck (model_released) | at most 1 | 0.00018 |  |  |  |  | mV | extracted, and the model | met (signoff sim of model_blocks at dc280a1) |
 | self-checking logic bench around the model: failures (logic_bench) | at most 0 | 0 |  |  |  |  |  | logic | met (signoff sim of logic at 023e74f) |
 | self-checking logic bench around the model: checks made (logic_checks) | at least 30 | 10078 |  |  |  |  |  | logic | met (signoff sim of logic at 023e74f) |
 | reset test in Icarus: outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  |  | logic | met |
@@ -234,7 +234,7 @@ flow (`make flow-plot`).
 
 The flow's final power report, without simulated activity (its default toggle rates), gives
 0.87 mW for the logic at the slow corner and 1.33 mW at the fast one, of which the clock tree and
-the flip-flops' clock pins take about two thirds. That power is not in the RUN power row, whose
+the flip-flops take about two thirds. That power is not in the RUN power row, whose
 decks run the logic as RTL, and the logic does not gate its own clock in SLEEP. So the macro's
 RUN power with its logic is above the 8 mW of the specification at typical by this estimate, and
 clk must be stopped outside the macro to bring the logic to leakage in SLEEP. Both stay open in
