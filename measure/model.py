@@ -2,7 +2,8 @@
 agreement with the transistor channel.
 
     python3 -m measure.model params      parameters from the path and noise decks (model_blocks)
-    python3 -m measure.model agreement   the same, then the model against the channel (model)
+    python3 -m measure.model agreement   the same with the comparison deck beside them, and the
+                                         model against the channel (model)
     python3 -m measure.model release RUN_ROOT "the run"
                                          copies a run's parameters into model/params, the
                                          released set that model_blocks holds the circuit to
@@ -58,21 +59,36 @@ def sca_cell():
     return match.group(0)
 
 
-def simulate(name, text, run_dir):
-    """Runs one deck in its own folder (run.log, as every deck of the sign-off); a failed run or
-    one that leaves no analysis time fails the bench."""
-    folder = Path(run_dir) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "run.log").read_text(errors="replace")
-    if code != 0 or "Total analysis time" not in output:
-        raise MeasureError(f"{name}: ngspice failed (exit {code}), see {folder / 'run.log'}")
-    for bad in ("Error:", "error:", "Timestep too small", "singular matrix"):
-        if bad in output:
-            raise MeasureError(f"{name}: '{bad}' in {folder / 'run.log'}")
-    return folder
+def simulate(decks, run_dir):
+    """Runs decks side by side, each in its own folder (run.log, as every deck of the sign-off),
+    and returns their folders by name; a failed run or one that leaves no analysis time fails the
+    bench."""
+    started = {}
+    for name, text in decks:
+        folder = Path(run_dir) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        log = open(folder / "run.log", "w")
+        started[name] = (folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                                        stderr=subprocess.STDOUT))
+    folders, failure = {}, None
+    for name, (folder, log, process) in started.items():
+        code = process.wait()
+        log.close()
+        output = (folder / "run.log").read_text(errors="replace")
+        bad = [word for word in ("Error:", "error:", "Timestep too small", "singular matrix") if word in output]
+        if code != 0 or "Total analysis time" not in output:
+            failure = f"{name}: ngspice failed (exit {code}), see {folder / 'run.log'}"
+        elif bad:
+            failure = f"{name}: '{bad[0]}' in {folder / 'run.log'}"
+        if failure:
+            for _, other_log, other in started.values():
+                other.kill()
+                other.wait()
+                other_log.close()
+            raise MeasureError(failure)
+        folders[name] = folder
+    return folders
 
 
 def path_params(w, plan):
@@ -151,8 +167,7 @@ def read_value(params, level, slot):
     return params["v_mid"] + pedestal * 1e-3 + gain * x + bow * x * x
 
 
-def noise_uv(run_dir, header, netlist):
-    folder = simulate("noise", compose(ROOT / "benches" / "noise.sp", header, netlist, sca_cell()), run_dir)
+def noise_uv(folder):
     found = re.findall(r"^total_uv = ([0-9.eE+-]+)", (folder / "run.log").read_text(), re.M)
     if len(found) != 1:
         raise MeasureError("the noise deck printed no total_uv")
@@ -178,15 +193,21 @@ def read_params(path):
     return params
 
 
-def parameters(run_dir):
+def parameters(run_dir, compare):
+    """The model's parameters at the corner; with `compare`, the comparison deck runs beside the
+    path and noise decks, and its folder is returned too."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     plan = json.loads((STIM / "model_path.json").read_text())
-    folder = simulate("model_path", compose(ROOT / "benches" / "model_path.sp", header, netlist), run_dir)
-    params = path_params(load_core(folder / "model_path.raw"), plan)
-    params["noise_uv"] = noise_uv(run_dir, header, netlist)
+    decks = [("model_path", compose(ROOT / "benches" / "model_path.sp", header, netlist)),
+             ("noise", compose(ROOT / "benches" / "noise.sp", header, netlist, sca_cell()))]
+    if compare:
+        decks.append(("model_channel", compose(ROOT / "benches" / "model_channel.sp", header, netlist)))
+    folders = simulate(decks, run_dir)
+    params = path_params(load_core(folders["model_path"] / "model_path.raw"), plan)
+    params["noise_uv"] = noise_uv(folders["noise"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
     write_params(params, Path(run_dir) / "model_params.txt", f"corner {corner}")
-    return params
+    return params, folders.get("model_channel")
 
 
 def load_core(raw_path):
@@ -215,10 +236,9 @@ def model_reads(params_file, events_file):
     return reads
 
 
-def agreement(run_dir, params):
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+def agreement(run_dir, folder):
+    """The model against the comparison deck (in `folder`), read by read."""
     plan = json.loads((STIM / "model.json").read_text())
-    folder = simulate("model_channel", compose(ROOT / "benches" / "model_channel.sp", header, netlist), run_dir)
     rows = read_table(load(folder / "model_channel.raw"), plan)
     if list(rows["sample"]) != plan["samples"]:
         raise MeasureError(f"the channel read samples {list(rows['sample'])}, planned {plan['samples']}")
@@ -263,7 +283,7 @@ def main(argv):
         return 2
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        params = parameters(run_dir)
+        params, channel = parameters(run_dir, argv[1] == "agreement")
         figures = dict(params)
         if argv[1] == "params":
             released = RELEASED / f"{os.environ.get('SIGNOFF_CORNER', 'tt')}.txt"
@@ -271,7 +291,7 @@ def main(argv):
                 raise MeasureError(f"no released parameters {released}")
             figures["release_err_mv"] = release_error_mv(params, read_params(released))
         else:
-            figures.update(agreement(run_dir, params))
+            figures.update(agreement(run_dir, channel))
     except (MeasureError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

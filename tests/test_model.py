@@ -98,3 +98,12 @@ def test_release_error():
     assert model.release_error_mv(base, moved) == pytest.approx(0.7 + 0.002 * 500, abs=1e-6)
     assert model.release_error_mv(moved, base) == pytest.approx(0.7 + 0.002 * 500, abs=1e-6)
     assert model.release_error_mv(base, base) == 0.0
+
+
+def test_failed_deck_fails(tmp_path):
+    """A deck that ngspice cannot run fails the bench, with its partner stopped."""
+    good = "* rc\nr1 a 0 1k\nc1 a 0 1n\ni1 0 a dc 1m\n.control\ntran 1n 50u\nrusage time\n.endc\n.end\n"
+    bad = "* bad\nr1 a 0 1k\nxq a b nosuch\n.control\ntran 1n 1u\n.endc\n.end\n"
+    with pytest.raises(MeasureError):
+        model.simulate([("good", good), ("bad", bad)], tmp_path)
+    assert sorted(model.simulate([("good", good)], tmp_path / "again")) == ["good"]
