@@ -140,7 +140,14 @@ The model's benches, not in that run, add about 190 CPU minutes: in `signoff sim
 signoff/turnstile.toml model` at commit efbda4e (five decks side by side) the five corners took
 163 (72 for the path decks of 2.09 µs, 90 for the comparison decks of 2.41 µs), and model_blocks
 and its planted fault run one path deck each at tt. So CI's sign-off is now about 740 CPU
-minutes of ngspice.
+minutes of ngspice. The `.ci/run` of commit 904dd14 on a clean clone (8 cores) had every row
+met but model_agreement (open in `signoff/pending`), and its channel sign-off took 6,837 s of wall
+time before its planted faults, past CI's 7,200 s in all. The model benches started last, after
+71 minutes, and ran their two decks one after the other. Since commit 68371e0 each model bench
+runs its decks side by side, which should end that run about 10 minutes sooner; this was run at
+tt alone (the same figures), not in a whole sign-off. The whole run stays near CI's limit and
+well past the 6,000 s the project aims at: the pedestal decks (270 CPU minutes) and the model's
+two decks are the levers left.
 
 Where the time goes, from `rusage all` on the first 700 ns of the tt channel deck (tree of
 commit ffbc7ca, about 850 PSP devices, ngspice alone on the machine): 6,050 accepted and 2,221

@@ -228,6 +228,12 @@ spice/sca_array.spice).
   step count; abstol 1e-9 with vntol 10 µV saved 1 %; gear at 2e-3 took 26 % longer; gear at
   1e-4 took 3.1 times as long, and the held values of trapezoidal steps at 2e-3 stayed within
   0.09–0.24 mV of it. So the levers are devices and simulated time, not solver settings.
+- **The model benches pushed CI past its time.** In the `.ci/run` of 904dd14 the channel
+  sign-off took 6,837 s before its planted faults: the five model benches started only after 71
+  minutes (signoff takes the benches in the order of the locked rows) and each ran its path and
+  comparison decks one after the other, 33 minutes under full load. Fix: each model bench runs
+  its decks side by side (68371e0), about 10 minutes sooner by estimate; not yet seen in a whole
+  run. Still open: the whole sign-off is about 740 CPU minutes.
 
 ## sca_ctrl through the OpenROAD flow
 
