@@ -141,8 +141,8 @@ signoff/turnstile.toml model` at commit efbda4e (five decks side by side) the fi
 163 (72 for the path decks of 2.09 µs, 90 for the comparison decks of 2.41 µs), and model_blocks
 and its planted fault run one path deck each at tt. So CI's sign-off is now about 740 CPU
 minutes of ngspice. The `.ci/run` of commit 904dd14 on a clean clone (8 cores) had every row
-met but model_agreement (open in `signoff/pending`), and its channel sign-off took 6,837 s of wall
-time before its planted faults, past CI's 7,200 s in all. The model benches started last, after
+met but model_agreement (open in `signoff/pending`) and its three planted faults caught, but it
+took 7,578 s of wall time in all (839 CPU minutes of ngspice), past CI's 7,200 s. The model benches started last, after
 71 minutes, and ran their two decks one after the other. Since commit 68371e0 each model bench
 runs its decks side by side, which should end that run about 10 minutes sooner; this was run at
 tt alone (the same figures), not in a whole sign-off. The whole run stays near CI's limit and
