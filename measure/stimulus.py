@@ -76,9 +76,9 @@ class Wave:
             raise ValueError(f"PWL time {t} ns does not advance")
         self.points.append((t, v))
 
-    def step(self, t, v, edge=EDGE):
+    def step(self, t, v):
         self.to(t, self.level)
-        self.to(t + edge, v)
+        self.to(t + EDGE, v)
 
     def pulse(self, t0, amplitude, base, shape, length=200.0, resolution=0.5):
         self.to(t0, base)
