@@ -55,8 +55,8 @@ built at that commit: their rows come from the `signoff sim` runs named in their
 | input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 69.05 | 77.29 | 60.55 | 70.72 | 67.25 | deg | met on the schematic |
 | readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 72.62 | 78.98 | 65.92 | 75.8 | 69.13 | deg | met on the schematic |
 | beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.04624 | 0.0473 | 0.04432 | 0.04257 | 0.04941 | us | met on the schematic |
-| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 | 0.7429 | 1.176 | 0.9357 | 0.8717 | 0.8432 | mV | missed at ss (signoff sim of model at efbda4e) |
-| released model parameters against the corner's own path deck (model_released) | at most 1 | 0.00018 |  |  |  |  | mV | met (signoff sim of model_blocks at dc280a1) |
+| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 | 0.7429 | 1.176 | 0.9357 | 0.8717 | 0.8432 | mV | missed at ss, the model against the channel on the extracted array (signoff sim of model at efbda4e) |
+| released model parameters against the corner's own path deck (model_released) | at most 1 | 0.00018 |  |  |  |  | mV | met, the model on the extracted array (signoff sim of model_blocks at dc280a1) |
 | self-checking logic bench around the model: failures (logic_bench) | at most 0 | 0 |  |  |  |  |  | met (signoff sim of logic at 023e74f) |
 | self-checking logic bench around the model: checks made (logic_checks) | at least 30 | 10078 |  |  |  |  |  | met (signoff sim of logic at 023e74f) |
 | reset test in Icarus: outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  |  | met |
