@@ -9,7 +9,20 @@ CELLS := sca_buffer sca_readout sca_bias sca_skew sca_cellctl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists
-all: netlists layout cosim stimuli build/tb/turnstile_model_replay.vvp
+all: venv netlists layout cosim stimuli build/tb/turnstile_model_replay.vvp
+
+# The measurements, plots and tests run in a Python environment of the project's own (.venv,
+# which make clean keeps), made on first use from requirements.txt; everything started from this
+# Makefile, signoff's bench scripts too, finds that environment's python3 first
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+.PHONY: venv
+venv: $(VENV)/ready
+$(VENV)/ready: requirements.txt
+	/usr/bin/env python3 -m venv --system-site-packages $(VENV) || \
+	  { echo "python3 -m venv failed: install Python's venv module (Debian: apt-get install python3-venv)"; exit 1; }
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -83,13 +96,13 @@ logic-bench: build/tb/turnstile_model_tb.vvp
 
 # the records run on the released parameters of the typical corner
 RECORD_PARAMS ?= model/params/tt.txt
-model-records: build/tb/turnstile_model_replay.vvp
+model-records: build/tb/turnstile_model_replay.vvp | venv
 	python3 -m measure.model_records $< $(RECORD_PARAMS) build/records
 
 # stimuli of the channel decks
 .PHONY: stimuli
 stimuli: build/stim/channel.json
-build/stim/channel.json: measure/stimulus.py rtl/sca_ctrl.sv build/tb/turnstile_model_replay.vvp
+build/stim/channel.json: measure/stimulus.py rtl/sca_ctrl.sv build/tb/turnstile_model_replay.vvp | venv
 	python3 -m measure.stimulus build/stim build/tb/turnstile_model_replay.vvp
 
 # the main job: the channel at typical, and its plot

@@ -1,6 +1,9 @@
 * the channel on its bench: supplies, references, shaper, clock, pattern and the ADC's load.
 * A deck includes this after its stimulus (build/stim/BENCH.inc) and its logic model.
 
+* KLU solves the matrix in about a fifth less CPU than Sparse, on the same time points
+.options klu
+
 * supplies and references (1.10 V through 50 ohm each)
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

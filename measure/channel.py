@@ -1,9 +1,10 @@
 """Channel bench figures: match_mv, inl_mv, settle_mv, run_mw, with t_ap and the pedestal.
 
 Each read is compared with the shaper's output at the instant that its trigger and the latency
-predict (the clock's rising edge of the sample's cycle), less the aperture delay t_ap, less a
-baseline pedestal. t_ap and the pedestal are fitted on the two ramp triggers only; the fit is held
-to the physical range of t_ap, so a latency slip of a whole cycle shows as a large match error.
+predict (the clock's rising edge of the sample's cycle), less the aperture delay t_ap, plus a
+pedestal. The pedestal is the staircase's mean offset, and t_ap is fitted on the reads of edges
+of 30 mV/ns or more, where 0.1 ns is 3 mV or more; the fit is held to the physical range of t_ap,
+so a latency slip of a whole cycle shows as a large match error.
 """
 import json
 import os
@@ -18,6 +19,10 @@ PERIOD = 25e-9
 T_AP_RANGE = 5e-9          # physical range of the aperture delay
 SETTLE_AFTER = 20e-9       # after the top switch closes
 WSEL_PROBE = 6e-9          # after rising edge n-1, wsel holds the cell of sample n
+HELD_PROBE = 2e-9          # before rising edge n-1, the cell of sample n still holds its old sample
+EDGE_SLOPE = 30e6          # V/s: t_ap is fitted on reads of edges at least this steep
+EDGE_READS = 3
+SPAN_TOLERANCE = 0.05      # V: a settling cell must change by the planned step, its reference not at all
 
 
 def clock_edges(t, clk, vddl):
@@ -65,7 +70,8 @@ def read_table(w, plan):
         raise MeasureError(f"{len(when)} reads for {len(cycles)} triggers")
     if np.any(index != np.tile([0, 1, 2], len(cycles))):
         raise MeasureError("rd_idx does not run 0, 1, 2 for each trigger")
-    samples = np.array([c - int(plan["latency"]) - 1 + k for c in cycles for k in range(3)])
+    latency = {p["cycle"]: int(p.get("latency", plan["latency"])) for p in plan["triggers"]}
+    samples = np.array([c - latency[c] - 1 + k for c in cycles for k in range(3)])
     return {"sample": samples, "sampled": edges[samples], "read": when, "cell": cell, "value": value,
             "index": index, "edges": edges, "cycles": cycles}
 
@@ -79,13 +85,15 @@ def written_cell(w, edges, sample, vddl):
     return high[0]
 
 
-def fit_aperture(times, values, t, vin):
-    """t_ap and pedestal minimising the squared residual of values - vin(times - t_ap) - ped."""
+def fit_delay(times, values, t, vin):
+    """The delay d that minimises the squared residual of values - vin(times - d)."""
     grid = np.arange(-12.5e-9, 12.5e-9, 1e-12)
     residual = values[None, :] - at(t, vin, (times[None, :] - grid[:, None]).ravel()).reshape(len(grid), -1)
-    spread = residual - residual.mean(axis=1, keepdims=True)
-    best = int(np.argmin(np.sum(spread ** 2, axis=1)))
-    return float(grid[best]), float(residual[best].mean())
+    return float(grid[int(np.argmin(np.sum(residual ** 2, axis=1)))])
+
+
+def slope_at(t, vin, when, half=0.1e-9):
+    return (at(t, vin, when + half) - at(t, vin, when - half)) / (2 * half)
 
 
 def analyse(w, plan):
@@ -105,32 +113,38 @@ def analyse(w, plan):
     addr_errors = sum(int(cell[i] != written_cell(w, edges, s, vddl)) for i, s in enumerate(samples))
 
     predicted = edges[samples]
-    ramp = np.array([k.startswith("ramp") for k in kinds])
-    if ramp.sum() < 6:
-        raise MeasureError("no ramp reads to fit the aperture delay")
-    t_ap, pedestal = fit_aperture(predicted[ramp], value[ramp], t, w["shaper"])
-    held = float(np.clip(t_ap, -T_AP_RANGE, T_AP_RANGE))
-    if held != t_ap:
-        pedestal = float(np.mean(value[ramp] - at(t, w["shaper"], predicted[ramp] - held)))
-    expected = at(t, w["shaper"], predicted - held)
-    error = value - pedestal - expected
-
     stair = np.array([k == "stair" for k in kinds])
     if stair.sum() < 9:
         raise MeasureError("fewer than nine staircase reads")
+    pedestal = float(np.mean(value[stair] - at(t, w["shaper"], predicted[stair])))
+    slope = slope_at(t, w["shaper"], predicted)
+    steep = np.abs(slope) >= EDGE_SLOPE
+    if steep.sum() < EDGE_READS:
+        raise MeasureError(f"fewer than {EDGE_READS} reads on edges of 30 mV/ns or more to fit the aperture delay")
+    t_ap = fit_delay(predicted[steep], value[steep] - pedestal, t, w["shaper"])
+    held = float(np.clip(t_ap, -T_AP_RANGE, T_AP_RANGE))
+    expected = at(t, w["shaper"], predicted - held)
+    error = value - pedestal - expected
     inl = endpoint_inl(expected[stair], value[stair] - pedestal)
 
-    settle = []
+    settle, steps = [], {}
     pt_rise = crossings(t, w["pt"], vdd / 2, +1)
     for step in plan["settle_steps"]:
         pair = []
-        for sample in (step["sample"], step["reference"]):
+        for role, sample in (("cell", step["sample"]), ("reference", step["reference"])):
             c = written_cell(w, edges, sample, vddl)
             later = pt_rise[pt_rise > edges[sample - 1]]
             if not len(later):
                 raise MeasureError("no top-switch closing after the step")
-            probe = later[0] + SETTLE_AFTER
-            pair.append(at(t, w[f"t{c}"] - w[f"b{c}"], probe)[0])
+            plates = w[f"t{c}"] - w[f"b{c}"]
+            old, new = at(t, plates, [edges[sample - 1] - HELD_PROBE, later[0] + SETTLE_AFTER])
+            planned = step["written_v"] - (step["held_v"] if role == "cell" else step["reference_held_v"])
+            if abs((new - old) - planned) > SPAN_TOLERANCE:
+                raise MeasureError(f"the {step['direction']} step's {role} changed by {new - old:.3f} V, "
+                                   f"not the planned {planned:.3f} V")
+            steps[f"settle_{step['direction']}_{role}_old_v"] = float(old)
+            steps[f"settle_{step['direction']}_{role}_new_v"] = float(new)
+            pair.append(new)
         settle.append(abs(pair[0] - pair[1]))
 
     start, stop = (x * 1e-9 for x in plan["window_ns"])
@@ -146,10 +160,13 @@ def analyse(w, plan):
         "pedestal_mv": float(pedestal * 1e3),
         "addr_errors": addr_errors,
         "reads": int(len(when)),
+        "edge_reads": int(steep.sum()),
+        **steps,
         "table": [{"sample": int(s), "kind": k, "cell": int(c), "index": int(i), "predicted_ns": p * 1e9,
-                   "read_v": float(v), "expected_v": float(e + pedestal), "error_mv": float(x * 1e3)}
-                  for s, k, c, i, p, v, e, x in zip(samples, kinds, cell, index, predicted, value,
-                                                    expected, error)],
+                   "slope_mv_per_ns": float(d * 1e-6), "read_v": float(v), "expected_v": float(e + pedestal),
+                   "error_mv": float(x * 1e3)}
+                  for s, k, c, i, p, d, v, e, x in zip(samples, kinds, cell, index, predicted, slope, value,
+                                                       expected, error)],
     }
 
 
@@ -185,8 +202,9 @@ def main(argv):
     figures = analyse(load(os.path.join(run_dir, "channel.raw")), plan)
     with open(os.path.join(run_dir, "channel_reads.json"), "w") as out:
         json.dump(figures["table"], out, indent=1)
-    for name in ("match_mv", "inl_mv", "settle_mv", "run_mw", "t_ap_ns", "pedestal_mv", "addr_errors", "reads"):
-        print(f"{name} = {figures[name]:.6g}")
+    for name, value in figures.items():
+        if name != "table":
+            print(f"{name} = {value:.6g}")
     return 0
 
 

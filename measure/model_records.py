@@ -63,19 +63,10 @@ class Stimulus:
 
 
 def deck_stimulus(bench):
-    """The stimulus of a channel deck (measure.stimulus) as replay lines: vin's points as they
-    are, each logic input stepped where its 0.5 ns edge crosses mid-swing."""
+    """The stimulus of a channel deck (measure.stimulus) as replay lines."""
     from measure import stimulus
     vin, controls, plan = stimulus.BENCHES[bench]()
-    events = [(t, 0, "vin", f"{v:.6f}") for t, v in vin.points]
-    events.append((0.0, 0, "lat", str(plan["latency"])))
-    for name, wave in controls.items():
-        level = wave.points[0][1]
-        events.append((0.0, 0, name, str(int(level))))
-        for (t0, v0), (t1, v1) in zip(wave.points, wave.points[1:]):
-            if v1 != v0:
-                events.append(((t0 + t1) / 2, 1, name, str(int(v1))))
-    return "".join(f"{t:.4f} {name} {value}\n" for t, _, name, value in sorted(events)), plan
+    return stimulus.events(vin, controls, plan), plan
 
 
 def parse_reads(text):

@@ -19,11 +19,13 @@ def main(argv):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), sharex=True,
                                          gridspec_kw={"height_ratios": [3, 1]})
     top.plot(t_us, waves["shaper"], lw=0.8, color="0.4", label="shaper output (vin source)")
-    colours = {"ramp_up": "tab:blue", "ramp_down": "tab:blue", "stair": "tab:green", "pulse": "tab:red"}
-    for kind in ("ramp_up", "stair", "pulse"):
-        rows = [r for r in reads if r["kind"].startswith(kind.split("_")[0])]
+    for kind, colour in (("stair", "tab:green"), ("pulse", "tab:red")):
+        rows = [r for r in reads if r["kind"] == kind]
         top.plot([r["predicted_ns"] * 1e-3 for r in rows], [r["read_v"] for r in rows],
-                 "o", ms=4, color=colours[kind], label=f"read back ({kind.split('_')[0]})")
+                 "o", ms=4, color=colour, label=f"read back ({kind})")
+    edges = [r for r in reads if abs(r["slope_mv_per_ns"]) >= 30]
+    top.plot([r["predicted_ns"] * 1e-3 for r in edges], [r["read_v"] for r in edges], "o", ms=8,
+             mfc="none", color="tab:blue", label="edge reads (aperture fit)")
     top.set_ylabel("V")
     top.legend(loc="upper left", fontsize=8)
     first = min(r["predicted_ns"] for r in reads) * 1e-3

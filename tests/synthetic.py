@@ -1,7 +1,9 @@
 """A synthetic channel record with known answers, for the measurement tests.
 
 The channel is ideal: each read returns the shaper's output at the sample's clock edge less a
-chosen aperture delay, plus a chosen pedestal, and cell n % 16 holds sample n.
+chosen aperture delay, plus a chosen pedestal. In the channel record each sample goes into the
+cell that the logic, simulated alone, puts it in; in the DC records the caller says which cell
+each read comes from.
 """
 import numpy as np
 
@@ -53,9 +55,10 @@ def record(t_ap=1.3e-9, pedestal=4e-3, slip=0, transfer=None, read_errors=None, 
     w["i(vddl)"] = np.full_like(t, -IDDL)
     w["pt"] = square(t, rise + 5.0, 20.0) * VDD / VDDL
 
-    # sample n sits in cell n % 16; wsel for sample n is on from falling edge n-1.5 to n-0.5
+    # wsel for sample n is on from falling edge n-1.5 to n-0.5
+    cells = stimulus.written_cells(stimulus.REPLAY, vin, controls, plan)
     for i in range(16):
-        starts = [stimulus.rise(n) - 1.5 * stimulus.PERIOD for n in k if n % 16 == i]
+        starts = [stimulus.rise(n) - 1.5 * stimulus.PERIOD for n in cells if cells[n] == i]
         w[f"wsel{i}"] = square(t, np.array(starts), stimulus.PERIOD)
 
     shaper_at = lambda when: np.interp(when, t, w["shaper"])
@@ -82,7 +85,7 @@ def record(t_ap=1.3e-9, pedestal=4e-3, slip=0, transfer=None, read_errors=None, 
                 vout[window] = value
             valid[(t >= on) & (t < off)] = VDDL
             for b in range(4):
-                addr[b][window] = VDDL * (((n % 16) >> b) & 1)
+                addr[b][window] = VDDL * ((cells[n] >> b) & 1)
             for b in range(2):
                 idx[b][window] = VDDL * ((slot >> b) & 1)
             number += 1
@@ -93,17 +96,23 @@ def record(t_ap=1.3e-9, pedestal=4e-3, slip=0, transfer=None, read_errors=None, 
     for b in range(2):
         w[f"rd_idx{b}"] = idx[b]
 
-    # cells track vin - vref; the step cells may carry a settling error at the probe
+    # a cell's top plate follows vin while it tracks (from its top switch closing 5 ns after edge
+    # n-1 until edge n) and holds the sample after; the bottom plate sits at the reference. The
+    # step cells may carry a settling error at the probe.
     for i in range(16):
         w[f"b{i}"] = np.full_like(t, 1.1)
-        w[f"t{i}"] = w["shaper"].copy()
+        w[f"t{i}"] = np.full_like(t, 1.1)
+    for n in sorted(cells):
+        top = w[f"t{cells[n]}"]
+        tracking = (t >= (stimulus.rise(n - 1) + 5.0) * 1e-9) & (t < stimulus.rise(n) * 1e-9)
+        top[tracking] = w["shaper"][tracking]
+        top[t >= stimulus.rise(n) * 1e-9] = shaper_at(stimulus.rise(n) * 1e-9)
     for step in plan["settle_steps"]:
         error = (settle_errors or {}).get(step["direction"], 0.0)
         if error:
-            c = step["sample"] % 16
             probe = (stimulus.rise(step["sample"] - 1) + 5.0 + 20.0) * 1e-9
             near = np.abs(t - probe) < 1e-9
-            w[f"t{c}"][near] += error
+            w[f"t{cells[step['sample']]}"][near] += error
     return w, plan
 
 
@@ -134,7 +143,7 @@ def dc_record(bench, cell_of_read, value_of, sleep_current=0.0):
         while np.interp(stimulus.rise(start_cycle) * 1e-9, t, rd_en) < VDDL / 2:
             start_cycle += 1
         for slot in range(3):
-            n = T - plan["latency"] - 1 + slot
+            n = T - trigger.get("latency", plan["latency"]) - 1 + slot
             start = stimulus.rise(start_cycle + 4 * slot) * 1e-9
             on, off = start + 3.5 * stimulus.PERIOD * 1e-9, start + 4 * stimulus.PERIOD * 1e-9
             window = (t >= start + 1e-9) & (t < off + 3e-9)

@@ -14,7 +14,8 @@ def figures(**kwargs):
 
 def test_ideal_channel_with_known_delay_and_pedestal():
     f = figures(t_ap=1.3e-9, pedestal=4e-3)
-    assert f["reads"] == 24
+    assert f["reads"] == 21
+    assert f["edge_reads"] == 3
     assert f["addr_errors"] == 0
     assert f["t_ap_ns"] == pytest.approx(1.3, abs=0.1)
     assert f["pedestal_mv"] == pytest.approx(4.0, abs=0.05)
@@ -51,8 +52,9 @@ def test_gain_of_two_is_not_a_match():
 
 @pytest.mark.parametrize("first,second", [(3e-3, -5e-3), (-5e-3, 3e-3)])
 def test_match_takes_the_worst_read_in_either_order(first, second):
-    # reads 12 and 20 are staircase and pulse reads, away from the ramps that set t_ap
-    f = figures(read_errors={12: first, 20: second})
+    # reads 10 and 20 are pulse reads away from the edges that set t_ap and the staircase that
+    # sets the pedestal
+    f = figures(read_errors={10: first, 20: second})
     assert f["match_mv"] == pytest.approx(5.0, abs=0.2)
 
 
@@ -102,3 +104,29 @@ def test_wrong_cell_is_counted():
     window = (w["time"] > first) & (w["time"] < first + 100e-9)
     w["rd_addr0"][window] = synthetic.VDDL - w["rd_addr0"][window]
     assert channel.analyse(w, plan)["addr_errors"] == 1
+
+
+def test_settling_prints_each_cells_old_and_new_value():
+    f = figures()
+    # the up step's cell held the bottom of the span and is written at the top (plates against
+    # the 1.1 V reference); its reference held the top and is written there again
+    assert f["settle_up_cell_old_v"] == pytest.approx(-0.5, abs=1e-3)
+    assert f["settle_up_cell_new_v"] == pytest.approx(0.5, abs=1e-3)
+    assert f["settle_up_reference_old_v"] == pytest.approx(0.5, abs=1e-3)
+    assert f["settle_down_cell_old_v"] == pytest.approx(0.5, abs=1e-3)
+    assert f["settle_down_reference_new_v"] == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_settling_cell_that_did_not_hold_the_other_end_fails():
+    w, plan = synthetic.record()
+    plan["settle_steps"][0]["held_v"] = 1.1
+    with pytest.raises(MeasureError, match="up step's cell changed"):
+        channel.analyse(w, plan)
+
+
+def test_too_few_edge_reads_fail():
+    # the shaper flat from before the pulses on: no read lies on an edge
+    w, plan = synthetic.record()
+    w["shaper"] = np.where(w["time"] > plan["triggers"][3]["time_ns"] * 1e-9 - 250e-9, 0.6, w["shaper"])
+    with pytest.raises(MeasureError, match="edges of 30 mV/ns"):
+        channel.analyse(w, plan)

@@ -112,6 +112,13 @@ def test_replay_runs_the_channel_deck_stimulus(replay, tmp_path):
     assert 1.55 < reads[-2, 3] < 1.6
 
 
+def test_pedestal_deck_reads_every_cell(replay, tmp_path):
+    text, plan = mr.deck_stimulus("pedestal")
+    reads = mr.replay(replay, PARAMS, tmp_path / "pedestal.stim", text, "+noiseless")
+    assert len(reads) == 3 * len(plan["triggers"]) == 18
+    assert sorted(set(reads[:, 1].astype(int))) == list(range(16))
+
+
 def test_replay_fails_on_a_garbled_parameter_file(replay, tmp_path):
     bad = tmp_path / "bad.txt"
     bad.write_text(PARAMS.read_text().replace("tau_read_ns", "tau_read"))
