@@ -1,4 +1,4 @@
-* model_path: the whole channel, as in the comparison deck, for the model's parameters
+* model_path: the model deck stopped after its first four triggers, for the model's parameters
 * The corner's models and the cells come from measure/model.py, which runs this deck, and the
 * stimulus from measure/stimulus.py: three DC levels and a ramp, three reads each, and the plates
 * of every cell for the droop of the first held one.

@@ -2,16 +2,18 @@
 agreement with the transistor channel.
 
     python3 -m measure.model params      parameters from the path and noise decks (model_blocks)
-    python3 -m measure.model agreement   the same with the comparison deck beside them, and the
-                                         model against the channel (model)
+    python3 -m measure.model agreement   parameters from the model's deck and the noise deck, and
+                                         the model against the channel (model)
     python3 -m measure.model release RUN_ROOT "the run"
                                          copies a run's parameters into model/params, the
                                          released set that model_blocks holds the circuit to
 
 Both run as signoff command benches, which give the corner's header and cells and a run folder.
-The path deck is the whole channel on the comparison deck's bench (model_path.inc): three DC
-levels give the gain, curvature and pedestal, a 10 mV/ns ramp the aperture delay, a
-held cell the droop, and a read's first nanoseconds the readout's time constant. The noise is
+The model's deck (model.inc) is the whole channel with its logic: its first four triggers give the
+parameters, and the five after them are compared with the model. The path deck (model_path.inc)
+is the same stimulus stopped after those four triggers. Three DC levels give the gain, curvature
+and pedestal, a 10 mV/ns ramp the aperture delay, a held cell the droop, and a read's first
+nanoseconds the readout's time constant. The noise is
 benches/noise.sp's estimate. The model's parameters are read values, so every figure of the path
 deck includes the buffer, the write, the hold and the flip-around read together.
 """
@@ -198,12 +200,11 @@ def parameters(run_dir, compare):
     path and noise decks, and its folder is returned too."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     plan = json.loads((STIM / "model_path.json").read_text())
-    decks = [("model_path", compose(ROOT / "benches" / "model_path.sp", header, netlist)),
+    deck = "model_channel" if compare else "model_path"
+    decks = [(deck, compose(ROOT / "benches" / f"{deck}.sp", header, netlist)),
              ("noise", compose(ROOT / "benches" / "noise.sp", header, netlist, sca_cell()))]
-    if compare:
-        decks.append(("model_channel", compose(ROOT / "benches" / "model_channel.sp", header, netlist)))
     folders = simulate(decks, run_dir)
-    params = path_params(load_core(folders["model_path"] / "model_path.raw"), plan)
+    params = path_params(load_core(folders[deck] / f"{deck}.raw"), plan)
     params["noise_uv"] = noise_uv(folders["noise"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
     write_params(params, Path(run_dir) / "model_params.txt", f"corner {corner}")
@@ -247,14 +248,18 @@ def agreement(run_dir, folder):
         raise MeasureError(f"the model read {len(model)} times, the channel {len(rows['value'])}")
     error = []
     for k, (t_ns, cell, index, value) in enumerate(model):
+        if k < plan["compared"]:
+            continue
         if (cell, index) != (rows["cell"][k], rows["index"][k]):
             raise MeasureError(f"read {k}: the model read cell {cell} slot {index}, the channel "
                                f"cell {rows['cell'][k]} slot {rows['index'][k]}")
         if abs(t_ns * 1e-9 - rows["read"][k]) > 2e-9:
             raise MeasureError(f"read {k}: the model read at {t_ns} ns, the channel at {rows['read'][k] * 1e9:.2f} ns")
         error.append(value - rows["value"][k])
+    first = plan["compared"]
     table = [{"level_v": level, "cell": int(c), "channel_v": float(v), "model_v": m[3], "error_mv": e * 1e3}
-             for level, c, v, m, e in zip(plan["levels"], rows["cell"], rows["value"], model, error)]
+             for level, c, v, m, e in zip(plan["levels"], rows["cell"][first:], rows["value"][first:],
+                                          model[first:], error)]
     (Path(run_dir) / "model_reads.json").write_text(json.dumps(table, indent=1) + "\n")
     return {"err_mv": float(np.max(np.abs(error)) * 1e3), "reads": len(error)}
 

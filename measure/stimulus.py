@@ -380,63 +380,67 @@ def held_levels(triggers, latency, levels, mid, stop, ramp=None):
     return vin
 
 
+# the logic's clock-to-output in the channel decks (d_cosim delay)
+LOGIC_DELAY = 0.3
+MODEL_LATENCY = 4
+# The model's deck: four triggers for its parameters (the mid level, each end of the span, and a
+# ramp for the aperture), then one for each comparison level, all spaced as the readout allows.
+# The parameters' part is also a deck of its own, the same stimulus stopped after its reads.
+PATH_TRIGGERS = (30, 43, 56, 69)
+PATH_LEVELS = (1.1, 1.6, 0.6, "ramp")
+PATH_RAMP = 0.01           # V/ns through the mid level, for the aperture delay
+COMPARE_TRIGGERS = tuple(PATH_TRIGGERS[-1] + 13 * (j + 1) for j in range(len(MODEL_LEVELS)))
+PATH_CASE = Path(__file__).parent.parent / "tests" / "cases" / "model_params_tt.txt"
+
+
+def model_stimulus():
+    """vin and the logic inputs of the model's deck, to its last read."""
+    triggers = PATH_TRIGGERS + COMPARE_TRIGGERS
+    stop = last_read(triggers[-1])
+    vin = held_levels(triggers, MODEL_LATENCY, PATH_LEVELS + MODEL_LEVELS, MODEL_LEVELS[2], stop, PATH_RAMP)
+    return vin, bench_controls(triggers, stop), stop
+
+
 def model():
-    """Five levels over the span, one for each trigger, read as early as the bench's wake-up
-    count allows and as often as the readout allows."""
-    latency = 4
-    triggers = [30 + 13 * j for j in range(len(MODEL_LEVELS))]
-    stop = rise(triggers[-1] + 14)
-    vin = held_levels(triggers, latency, MODEL_LEVELS, MODEL_LEVELS[2], stop)
-    controls = bench_controls(triggers, stop)
+    """The model's deck whole: the parameters' four triggers, then the five comparison levels,
+    each read three times, as early as the bench's wake-up count and the readout allow."""
+    latency = MODEL_LATENCY
+    vin, controls, stop = model_stimulus()
+    triggers = PATH_TRIGGERS + COMPARE_TRIGGERS
     plan = {
         "bench": "model", "period_ns": PERIOD, "latency": latency, "stop_ns": stop,
         "triggers": [{"cycle": t, "time_ns": rise(t), "kind": "level"} for t in triggers],
+        "compared": 3 * len(PATH_TRIGGERS),
         "levels": [level for level in MODEL_LEVELS for _ in range(3)],
         "samples": [t - latency - 1 + k for t in triggers for k in range(3)], "n_ready": N_READY_BENCH,
     }
     return vin, controls, plan
 
 
-# the logic's clock-to-output in the channel decks (d_cosim delay)
-LOGIC_DELAY = 0.3
-PATH_TRIGGERS = (30, 43, 56, 69)   # spaced as the comparison's triggers, all with L = 4
-# what each trigger reads: the mid level, each end of the span, and a ramp for the aperture
-PATH_LEVELS = (1.1, 1.6, 0.6, "ramp")
-PATH_RAMP = 0.01           # V/ns through the mid level, for the aperture delay
-PATH_CASE = Path(__file__).parent.parent / "tests" / "cases" / "model_params_tt.txt"
-
-
 def model_path(replay):
-    """The whole channel, as in the comparison deck, for the model's parameters: four triggers
-    read three samples each, at the mid level, at 1.6 V, at 0.6 V, and on a 10 mV/ns ramp through
-    the mid level. The logic simulated alone in `replay` (at the decks' wake-up count) says which
-    cell each read takes, when it is read, and when the readout leaves reset before it."""
-    latency = 4
+    """The model deck's first four triggers, for the model's parameters: three reads each at the
+    mid level, at 1.6 V, at 0.6 V, and on a 10 mV/ns ramp through the mid level. The logic
+    simulated alone in `replay` (at the decks' wake-up count) says which cell each read takes,
+    when it is read, and when the readout leaves reset before it."""
+    latency = MODEL_LATENCY
     mid = MODEL_LEVELS[2]
-    stop = rise(PATH_TRIGGERS[-1] + 14)
-    vin = held_levels(PATH_TRIGGERS, latency, PATH_LEVELS, mid, stop, PATH_RAMP)
-    controls = bench_controls(PATH_TRIGGERS, stop)
-    with tempfile.TemporaryDirectory() as folder:
-        stim = Path(folder) / "path_events.txt"
-        stim.write_text(events(vin, controls, {"latency": latency}))
-        output = subprocess.run(["vvp", "-n", str(replay), f"+params={PATH_CASE}", f"+stim={stim}",
-                                 "+noiseless", "+selects"], capture_output=True, text=True, check=True).stdout
+    vin, controls, _ = model_stimulus()
+    stop = last_read(PATH_TRIGGERS[-1])
+    plan = {"bench": "model_path", "period_ns": PERIOD, "stop_ns": stop, "mid": mid, "latency": latency,
+            "ramp": {"v_per_ns": PATH_RAMP}, "reads": []}
 
     # the logic's reads, and the times at which ro_rst falls
-    ro_rst, reads, releases = 1, [], []
-    for line in output.splitlines():
-        word = line.split()
-        if word[:1] == ["sel"] and "x" not in line:
+    ro_rst, releases = 1, []
+    for word in replay_lines(replay, vin, controls, plan, "sel"):
+        if "x" not in word[4]:
             if ro_rst == 1 and int(word[4]) == 0:
                 releases.append(float(word[1]) + LOGIC_DELAY)
             ro_rst = int(word[4])
-        elif word[:1] == ["read"]:
-            reads.append((float(word[1]), int(word[2]), int(word[3])))
+    reads = [(float(w[1]), int(w[2]), int(w[3])) for w in replay_lines(replay, vin, controls, plan, "read")
+             if float(w[1]) < stop]
     if len(reads) != 3 * len(PATH_TRIGGERS):
         raise ValueError(f"the logic read {len(reads)} samples for {len(PATH_TRIGGERS)} triggers")
 
-    plan = {"bench": "model_path", "period_ns": PERIOD, "stop_ns": stop, "mid": mid, "latency": latency,
-            "ramp": {"v_per_ns": PATH_RAMP}, "reads": []}
     for k, (when, cell, index) in enumerate(reads):
         trigger = PATH_TRIGGERS[k // 3]
         sample = trigger - latency - 1 + index
