@@ -100,6 +100,14 @@ channel: all
 	python3 -m measure.plot_channel $(CHANNEL_RUN) build/channel_tt.png
 	@echo "plot: build/channel_tt.png"
 
+# the aperture delay against slope at the five corners (benches/aperture.sp), and its curve for
+# the datasheet, one CSV: build/aperture_curve.csv
+APERTURE_RUN := build/signoff/turnstile.sim.aperture
+.PHONY: aperture
+aperture: all
+	signoff sim signoff/turnstile.toml aperture --corner tt,ss,ff,sf,fs -j 2
+	python3 -m measure.aperture curve $(APERTURE_RUN) build/aperture_curve.csv
+
 # one bench at typical while designing: make sim BENCH=pedestal
 .PHONY: sim
 sim: all

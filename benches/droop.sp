@@ -1,18 +1,17 @@
-* droop: the same three cells read after a short hold and after 1 us more with rd_en low
+* droop: cells held at 0.6 V and at 1.6 V while the bus writes the other end, each read after a short hold and after 1 us more
 .param vdd=3.3 vddl=1.2
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sca_array.spice
-.include $ROOT/spice/turnstile.spice
+* the logic's bits, the shaper and the run's length (measure/stimulus.py, droop)
 .include $ROOT/build/stim/droop.inc
-* the logic as RTL with the bench's shorter wake-up count (measure/stimulus.py); 0.3 ns stands
-* for its clock-to-output at vddl
-.model sca_ctrl_logic d_cosim(simulation="$ROOT/build/cosim/sca_ctrl_cosim_bench.so" delay=0.3n)
-.include $ROOT/benches/channel_bench.inc
+.include $ROOT/benches/cells_bench.inc
+.options klu
 
 .control
-save time clk trig trig_lost rd_valid rd_addr0 rd_addr1 rd_addr2 rd_addr3 rd_idx0 rd_idx1 ready
-+ vout vdd vddl i(vdd) i(vddl)
+save time clk shaper wbus vout a_rsel0 a_rsel1 a_rsel2 a_wsel0 a_wsel1 a_wsel2 a_ro_rst vdd vddl
++ v(xarr.t0) v(xarr.b0) v(xarr.t1) v(xarr.b1)
 run
+* analysis time for the CPU sum that CI prints
 rusage time
 set filetype=binary
 write droop.raw

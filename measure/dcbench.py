@@ -1,6 +1,9 @@
 """Figures of the DC benches: pedestal (sigma_mv), droop (droop_mv), wake (t_us, sleep_ua).
 
-Each read is taken where rd_valid falls, as the ADC does, and matched to its trigger and sample.
+In the channel decks (pedestal, wake) each read is taken where rd_valid falls, as the ADC does,
+and matched to its trigger and sample. The droop deck is a few-cell bench with no logic: its
+reads are taken at the instants where the logic's rd_valid would fall, and checked against the
+selects that the bench gave.
 """
 import json
 import os
@@ -8,8 +11,9 @@ import sys
 
 import numpy as np
 
-from measure.channel import PERIOD, load, read_table
-from measure.waves import MeasureError, mean_between
+from measure.channel import PERIOD, clock_edges, load, read_table
+from measure.stimulus import CELLS
+from measure.waves import MeasureError, at, mean_between
 
 WAKE_BAND = 1e-3           # a settled pedestal is within 1 mV
 SETTLED_READS = 6          # the last reads define the settled pedestal
@@ -32,20 +36,61 @@ def pedestal(w, plan):
             "spread_mv": float(np.ptp(per_cell) * 1e3)}
 
 
+READ_WINDOW = 0.1          # a read more than 0.1 V from its written level did not take place
+
+
+def cell_reads(w, plan):
+    """The reads of a few-cell bench (benches/cells_bench.inc), each taken by the ADC at its
+    planned instant, checked against the record: the clock's edges where the plan has them, the
+    read's cell alone on rsel and the readout out of reset at that instant, and the value near
+    the level written. One value (V) for each of plan["reads"]."""
+    t = w["time"]
+    vddl = float(np.median(w["vddl"]))
+    edges = clock_edges(t, w["clk"], vddl)
+    period, first = plan["period_ns"] * 1e-9, plan["clk0_ns"] * 1e-9
+    if abs(edges[0] - first) > 0.05 * period or abs(np.median(np.diff(edges)) - period) > 1e-3 * period:
+        raise MeasureError("the clock's edges are not where the plan has them")
+    values = []
+    for read in plan["reads"]:
+        when = read["read_ns"] * 1e-9
+        if when > t[-1] or when > edges[-1] + period:
+            raise MeasureError(f"the record ends before the read of cell {read['cell']} at {read['read_ns']:.1f} ns")
+        selected = [c for c in CELLS if at(t, w[f"a_rsel{c}"], when)[0] < vddl / 2]
+        if selected != [read["cell"]]:
+            raise MeasureError(f"cells {selected} on rsel at {read['read_ns']:.1f} ns, planned {read['cell']}")
+        if at(t, w["a_ro_rst"], when)[0] < vddl / 2:
+            raise MeasureError(f"the readout is in reset at the read at {read['read_ns']:.1f} ns")
+        value = float(at(t, w["vout"], when)[0])
+        if "level" in read and abs(value - read["level"]) > READ_WINDOW:
+            raise MeasureError(f"cell {read['cell']} read {value:.4f} V where {read['level']} V was written")
+        values.append(value)
+    return np.array(values)
+
+
 def droop(w, plan):
-    rows = read_table(w, plan)
-    if len(rows["value"]) != 6:
-        raise MeasureError("droop needs exactly two triggers")
-    if list(rows["cell"][:3]) != list(rows["cell"][3:]):
-        raise MeasureError(f"the second trigger read cells {list(rows['cell'][3:])}, not {list(rows['cell'][:3])}")
-    hold_short = rows["read"][:3] - rows["sampled"][:3]
-    hold_long = rows["read"][3:] - rows["sampled"][3:]
-    extra = hold_long - hold_short
-    if np.any(np.abs(extra - plan["extra_hold_cycles"] * PERIOD) > 0.1 * PERIOD):
-        raise MeasureError("the second hold is not the planned length")
-    change = (rows["value"][3:] - rows["value"][:3]) * (1e-6 / extra)
-    worst = int(np.argmax(np.abs(change)))
-    return {"droop_mv": float(abs(change[worst]) * 1e3), "droop_signed_mv": float(change[worst] * 1e3)}
+    """The held cell's change between its read after the short hold and its read after the long
+    one, per microsecond of extra hold, at each level: droop_low_mv held at the bottom of the
+    span while the bus writes the top, droop_high_mv the other way (signed, mV in 1 us), and
+    droop_mv, the worse of the two in size."""
+    values = cell_reads(w, plan)
+    levels = sorted({r["level"] for r in plan["reads"]})
+    if len(levels) != 2:
+        raise MeasureError(f"droop needs two levels, the plan has {levels}")
+    figures = {}
+    for name, level in zip(("low", "high"), levels):
+        mine = [(r, v) for r, v in zip(plan["reads"], values) if r["level"] == level]
+        holds = {r["hold"]: (r, v) for r, v in mine}
+        if len(mine) != 2 or sorted(holds) != ["long", "short"]:
+            raise MeasureError(f"at {level} V the plan needs one read after the short hold and one after the long one")
+        (short, v_short), (long_, v_long) = holds["short"], holds["long"]
+        if short["cell"] != long_["cell"]:
+            raise MeasureError(f"at {level} V the two reads are of cells {short['cell']} and {long_['cell']}")
+        extra = (long_["read_ns"] - long_["sampled_ns"]) - (short["read_ns"] - short["sampled_ns"])
+        if abs(extra - plan["extra_hold_ns"]) > 1.0:
+            raise MeasureError(f"at {level} V the long hold is {extra:.1f} ns longer, planned {plan['extra_hold_ns']} ns")
+        figures[f"droop_{name}_mv"] = (v_long - v_short) * 1e3 * (1e3 / extra)
+    figures["droop_mv"] = max(abs(figures["droop_low_mv"]), abs(figures["droop_high_mv"]))
+    return {k: float(v) for k, v in sorted(figures.items())}
 
 
 def wake(w, plan):

@@ -226,15 +226,255 @@ def pedestal():
     return vin, controls, plan
 
 
+# --- the few-cell benches (benches/cells_bench.inc): cells 0 to 2 under their own controls, the
+# logic's bits from the bench, timed as sca_ctrl times them ---
+CELLS = (0, 1, 2)
+LOGIC_EDGE = 0.1           # the logic's output edges (the channel decks' dac_bridge)
+MID = 1.1                  # the mid level of the span, vin's rest level
+
+
+def fall(k):
+    """The clock's falling edge after rising edge k (mid-swing)."""
+    return rise(k) + PERIOD / 2
+
+
+class CellSchedule:
+    """The selects and the readout reset that sca_ctrl gives a few cells, from their writes and
+    reads. A cell sampled at rising edge n is on wsel from the falling edge before edge n-1 to
+    the one before edge n (it is latched in the phase gap after edge n-1 and tracks until edge
+    n). A read in the slot that starts at edge s puts the cell on rsel at edge s+1, while the
+    readout is still in reset, takes the readout out of reset at the falling edge after it, is
+    taken by the ADC as rd_valid falls at edge s+4, and ends at the falling edge after that
+    (rsel off, reset on). Every output changes LOGIC_DELAY after its clock edge, with the
+    logic's LOGIC_EDGE. A filler cell, if given, is on wsel for every sample that no other cell
+    takes, as the logic always has a cell on the bus."""
+
+    def __init__(self, first, last, filler=None):
+        self.first, self.last, self.filler = first, last, filler
+        self.writes = {}           # sample edge -> cell
+        self.reads = []            # (cell, slot, sample)
+
+    def write(self, cell, edge):
+        if not self.first <= edge <= self.last or edge in self.writes:
+            raise ValueError(f"edge {edge} cannot take a write of cell {cell}")
+        self.writes[edge] = cell
+
+    def read(self, cell, slot, sample):
+        """Cell `cell`, written at edge `sample`, read in the slot that starts at edge `slot`."""
+        if any(abs(slot - other) < 4 for _, other, _ in self.reads):
+            raise ValueError(f"read slot {slot} overlaps another read")
+        if slot < sample + 1:
+            raise ValueError(f"read slot {slot} starts before its sample at edge {sample}")
+        self.reads.append((cell, slot, sample))
+
+    def samples(self):
+        """Sample edge -> cell, with the filler in every edge no other cell takes."""
+        taken = dict(self.writes)
+        if self.filler is not None:
+            for edge in range(self.first, self.last + 1):
+                taken.setdefault(edge, self.filler)
+        return dict(sorted(taken.items()))
+
+    def check(self):
+        """Each read takes its own sample: the cell is not written again from that sample until
+        the logic may put it back on wsel, at the second falling edge after its release."""
+        samples = self.samples()
+        for cell, slot, sample in self.reads:
+            if samples.get(sample) != cell:
+                raise ValueError(f"cell {cell} is not written at edge {sample}")
+            if any(c == cell and sample < e <= slot + 6 for e, c in samples.items()):
+                raise ValueError(f"cell {cell} is written again before slot {slot} has read it")
+
+    def controls(self, stop):
+        """The logic's inverted bits into the kit inverters, as 0/1 waves: a_wsel<c> and a_rsel<c>
+        (1 while the select is off) and a_ro_rst (0 while the readout is in reset)."""
+        self.check()
+        on = {f"a_wsel{c}": [] for c in CELLS}
+        for edge, cell in self.samples().items():
+            on[f"a_wsel{cell}"].append((fall(edge - 2), fall(edge - 1)))
+        for c in CELLS:
+            on[f"a_rsel{c}"] = [(rise(s + 1), fall(s + 4)) for cell, s, _ in self.reads if cell == c]
+        on["a_ro_rst"] = [(fall(s + 1), fall(s + 4)) for _, s, _ in self.reads]
+
+        waves = {}
+        for name, spans in on.items():
+            rest = 0.0 if name == "a_ro_rst" else 1.0
+            wave = Wave(rest)
+            for start, end in merge(spans):
+                for t, level in ((start, 1.0 - rest), (end, rest)):
+                    if t + LOGIC_DELAY + LOGIC_EDGE >= stop:
+                        break              # the deck ends before this change
+                    wave.to(t + LOGIC_DELAY, wave.level)
+                    wave.to(t + LOGIC_DELAY + LOGIC_EDGE, level)
+            wave.to(stop, wave.level)
+            waves[name] = wave
+        return waves
+
+
+def merge(spans):
+    """Overlapping or touching (start, end) spans joined, in time order."""
+    out = []
+    for start, end in sorted(spans):
+        if out and start <= out[-1][1]:
+            out[-1] = (out[-1][0], max(out[-1][1], end))
+        else:
+            out.append((start, end))
+    return out
+
+
+def adc_instant(slot):
+    """When the ADC takes a read (rd_valid falls, mid-swing), in ns."""
+    return rise(slot + 4) + LOGIC_DELAY + LOGIC_EDGE / 2
+
+
+def cell_source_lines(vin, controls):
+    """vin as a PWL; each of the logic's bits as a 0/1 PWL scaled to vddl by a controlled source
+    that stands for the logic's output, straight into its kit inverter as in the channel decks."""
+    lines = ["* generated by measure/stimulus.py: do not edit", vin.spice("Vshaper", "shaper"),
+             "* pd stays low: the bench runs awake", "Va_pd a_pd 0 {vddl}"]
+    for name, wave in controls.items():
+        lines.append(wave.spice(f"Vpat_{name}", f"pat_{name}"))
+        lines.append(f"E{name} {name} 0 pat_{name} 0 {{vddl}}")
+    return "\n".join(lines) + "\n"
+
+
+def write_cells(name, vin, controls, plan, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    text = cell_source_lines(vin, controls)
+    text += f".tran 0.1n {plan['stop_ns']:.4f}n 0 1n\n"
+    (out / f"{name}.inc").write_text(text)
+    (out / f"{name}.json").write_text(json.dumps(plan, indent=1) + "\n")
+
+
+def read_entry(cell, written, slot, **more):
+    return {"cell": cell, "sampled_edge": written, "sampled_ns": rise(written), "slot": slot,
+            "read_ns": adc_instant(slot), "rsel_ns": [rise(slot + 1) + LOGIC_DELAY, fall(slot + 4) + LOGIC_DELAY],
+            **more}
+
+
+# droop: a cell held at each end of the span while the bus writes the other end
+DROOP_CELL, DROOP_FILLER = 0, 1
+DROOP_SHORT = 9            # cycles from a sample to its ADC read after the short hold: the
+                           # earliest read the logic makes (a trigger L = 4 edges after the
+                           # pre-sample reads it in the slot that starts then)
+DROOP_EXTRA = 40           # the long hold is 40 cycles (1.0 us) longer
+DROOP_AGAIN = 7            # the logic puts a read cell back on wsel at the earliest for the
+                           # sample 7 edges after its slot began
+
+
 def droop():
-    """The same three cells read twice: after 9 to 15 cycles of hold, and 40 cycles (1.0 us)
-    later with rd_en low. The second trigger lands on the same cells because nothing is held
-    in between and the pointer cycles every 16 cycles."""
-    second = 61
-    vin, controls, plan = dc_bench("droop", [30, second], 4, 1.1, rd_en_low=(second, second + 40))
-    plan["extra_hold_cycles"] = 40
-    plan["n_ready"] = N_READY_BENCH
-    return vin, controls, plan
+    """Cell 0 held at 0.6 V while the bus writes 1.6 V, and at 1.6 V while it writes 0.6 V, each
+    written twice at its level and read once after each write: after DROOP_SHORT cycles and after
+    DROOP_EXTRA more, so that both reads have the same history (written, held with the bus at the
+    other end, read with the bus there). Cell 1 is written in every other cycle, at the bus's
+    level, as the logic always has a cell on the bus.
+
+    The held cell's bottom plate couples 1.36 fF to each neighbour's bottom plate in the drawn
+    array, so its read moves by 1.4 mV for each volt that a neighbour's bottom plate has moved
+    between its write and its read. Cell 0's neighbours are the array's dummy (plates on vss) and
+    cell 1, which is rewritten in every cycle (its bottom plate at vref) and never written during
+    a read: the reads see no neighbour move. A second held cell would have a floating neighbour,
+    whose plates drift on the simulator's 1 Tohm shunt, so the two levels take turns on cell 0:
+
+        bus 0.6   write (low, short)
+        bus 1.6   read (low, short); write (high, short)
+        bus 0.6   read (high, short); write (low, long)
+        bus 1.6   1 us; read (low, long); write (high, long)
+        bus 0.6   1 us; read (high, long)
+
+    The bus changes 4 ns after the edge that samples the cell written at the old level, as the
+    shaper's steps do in the channel deck, never during a read."""
+    low, high = BASE, BASE + 1.0
+    reads, steps = [], []
+    edge = 2                                          # the phase generator's first gap is after edge 0
+    order = (("short", low), ("short", high), ("long", low), ("long", high))
+    plan_reads = []
+    for hold, level in order:
+        slot = edge + DROOP_SHORT + (DROOP_EXTRA if hold == "long" else 0) - 4
+        plan_reads.append((hold, level, edge, slot))
+        steps.append((edge, high if level == low else low))
+        edge = slot + DROOP_AGAIN
+    last = plan_reads[-1][3] + 4
+    stop = rise(last) + 5.0
+
+    schedule = CellSchedule(1, last + 2, filler=DROOP_FILLER)     # the filler runs past the end
+    for hold, level, written, slot in plan_reads:
+        schedule.write(DROOP_CELL, written)
+        schedule.read(DROOP_CELL, slot, written)
+        reads.append(read_entry(DROOP_CELL, written, slot, hold=hold, level=level))
+
+    vin = Wave(low)
+    for written, level in steps:
+        vin.step(rise(written) + 4.0, level)
+    vin.to(stop, vin.level)
+
+    plan = {"bench": "droop", "period_ns": PERIOD, "clk0_ns": CLK0, "stop_ns": stop,
+            "cell": DROOP_CELL, "filler": DROOP_FILLER, "extra_hold_ns": DROOP_EXTRA * PERIOD,
+            "reads": reads}
+    return vin, schedule.controls(stop), plan
+
+
+# aperture: ramps through the mid level and a full-scale pulse's leading edge, one sample a
+# read slot, cells 0 to 2 in turn
+APERTURE_FIRST = 3         # the first sample's edge
+APERTURE_SAMPLES = (("dc", 0.0), ("dc", 0.0), ("dc", 0.0),
+                    ("ramp", 0.010), ("ramp", 0.030), ("ramp", 0.060), ("ramp", 0.100),
+                    ("ramp", -0.010), ("ramp", -0.100),
+                    ("pulse", 2.0), ("pulse", 6.0), ("pulse", 11.0))
+RAMP_LEAD = 10.0           # ns of ramp before the clock edge, at most
+RAMP_REACH = 0.55          # V: a ramp stays within the span and 50 mV beyond it
+RAMP_TAIL = 4.0            # ns of ramp after the edge: past the top switch's opening
+PULSE_AMPLITUDE = 1.0      # V, on the baseline BASE
+
+
+def aperture():
+    """One sample every four edges, cells 0, 1 and 2 in turn, each read in the first slot the
+    logic could give it (a trigger four edges after it: the slot starts at edge n + 5) and written
+    again when the logic could put it back on wsel. Three samples at the mid level give each
+    cell's pedestal; then ramps of 10 to 100 mV/ns through the mid level at the sample's clock
+    edge, up and down, and the 1.0 V shaper pulse from the baseline with the edge 2, 6 and 11 ns
+    into its leading edge (about 110, 70 and 40 mV/ns there). A ramp starts RAMP_LEAD ns before
+    the edge (less at 100 mV/ns, so that it stays within RAMP_REACH of the mid level), after the
+    bus and the cell have settled at its starting level, so that the buffer's lag has reached its
+    steady state at the sampling instant; it runs RAMP_TAIL ns past the edge, then vin returns to
+    the mid level while no cell is written."""
+    shape, _ = shaper_shape()
+    schedule = CellSchedule(APERTURE_FIRST, APERTURE_FIRST + 4 * len(APERTURE_SAMPLES))
+    vin = Wave(MID)
+    reads = []
+    for j, (kind, value) in enumerate(APERTURE_SAMPLES):
+        edge, cell = APERTURE_FIRST + 4 * j, CELLS[j % 3]
+        slot = edge + 5
+        schedule.write(cell, edge)
+        schedule.read(cell, slot, edge)
+        t_n = rise(edge)
+        entry = {"kind": kind}
+        if kind == "ramp":
+            lead = min(RAMP_LEAD, RAMP_REACH / abs(value))
+            start, end = MID - value * lead, MID + value * RAMP_TAIL
+            vin.to(t_n - 60.0, MID)
+            vin.to(t_n - 50.0, start)                    # before the cell joins the bus
+            vin.to(t_n - lead, start)
+            vin.to(t_n + RAMP_TAIL, end)
+            vin.to(t_n + 10.0, end)
+            vin.to(t_n + 30.0, MID)
+            entry.update(slope_v_ns=value, lead_ns=lead)
+        elif kind == "pulse":
+            vin.to(t_n - 60.0, MID)
+            vin.to(t_n - 50.0, BASE)
+            vin.pulse(t_n - value, PULSE_AMPLITUDE, BASE, shape, length=value + RAMP_TAIL, resolution=0.25)
+            vin.to(t_n + 10.0, vin.level)
+            vin.to(t_n + 30.0, MID)
+            entry.update(into_pulse_ns=value)
+        else:
+            entry.update(level=MID)
+        reads.append(read_entry(cell, edge, slot, **entry))
+    stop = reads[-1]["read_ns"] + 5.0
+    vin.to(stop, vin.level)
+    plan = {"bench": "aperture", "period_ns": PERIOD, "clk0_ns": CLK0, "stop_ns": stop, "mid": MID,
+            "reads": reads}
+    return vin, schedule.controls(stop), plan
 
 
 # SLEEP current is taken over the last 0.1 us of a SLEEP that has lasted more than 1 us
@@ -366,13 +606,17 @@ def events(vin, controls, plan):
     return "".join(f"{t:.4f} {name} {value}\n" for t, _, name, value in lines)
 
 
-BENCHES = {"channel": channel, "pedestal": pedestal, "droop": droop, "wake": wake, "model": model}
+BENCHES = {"channel": channel, "pedestal": pedestal, "wake": wake, "model": model}
+# the few-cell benches (benches/cells_bench.inc)
+CELL_BENCHES = {"droop": droop, "aperture": aperture}
 
 
 def main(argv):
     out = argv[1] if len(argv) > 1 else "build/stim"
     for name, make in BENCHES.items():
         write(name, *make(), out)
+    for name, make in CELL_BENCHES.items():
+        write_cells(name, *make(), out)
     (Path(out) / "model_events.txt").write_text(events(*model()))
     write("model_path", *model_path(argv[2]), out)
 

@@ -152,3 +152,23 @@ def dc_record(bench, cell_of_read, value_of, sleep_current=0.0):
     for b in range(2):
         w[f"rd_idx{b}"] = idx[b]
     return w, plan
+
+
+def cells_record(bench, value_of, rest=1.1):
+    """Waves of a few-cell bench (benches/cells_bench.inc) as its deck drives it: the clock, the
+    logic's bits of the plan, the shaper, and vout at value_of(number, read) from the read's
+    select to just after its ADC instant, at `rest` elsewhere."""
+    vin, controls, plan = getattr(stimulus, bench)()
+    t = np.arange(0.0, plan["stop_ns"] * 1e-9, STEP)
+    k = np.arange(int(plan["stop_ns"] / stimulus.PERIOD) + 2)
+    w = {"time": t, "clk": square(t, stimulus.CLK0 + k * stimulus.PERIOD, 12.5),
+         "vdd": np.full_like(t, VDD), "vddl": np.full_like(t, VDDL),
+         "shaper": np.interp(t, [p[0] * 1e-9 for p in vin.points], [p[1] for p in vin.points])}
+    for name, wave in controls.items():
+        w[name] = logic(t, wave.points)
+    vout = np.full_like(t, rest)
+    for number, read in enumerate(plan["reads"]):
+        window = (t >= read["rsel_ns"][0] * 1e-9) & (t < (read["read_ns"] + 1.0) * 1e-9)
+        vout[window] = value_of(number, read)
+    w["vout"] = vout
+    return w, plan
