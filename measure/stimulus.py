@@ -418,10 +418,15 @@ def droop():
 # aperture: ramps through the mid level and a full-scale pulse's leading edge, one sample a
 # read slot, cells 0 to 2 in turn
 APERTURE_FIRST = 3         # the first sample's edge
-APERTURE_SAMPLES = (("dc", 0.0), ("dc", 0.0), ("dc", 0.0),
-                    ("ramp", 0.010), ("ramp", 0.030), ("ramp", 0.060), ("ramp", 0.100),
-                    ("ramp", -0.010), ("ramp", -0.100),
-                    ("pulse", 2.0), ("pulse", 6.0), ("pulse", 11.0))
+# A cell's sample moves by 1.4 mV for each volt that a neighbour's bottom plate moves after it
+# (1.36 fF between neighbouring bottom plates in the drawn array), and a neighbour that has been
+# read rejoins the bus some 0.2 V from the reference (the read switches' charge): the slow
+# ramps and the pedestal reads come after the first round, once every cell has been read, and
+# the first round takes the fastest edges, on which 0.3 mV is 0.003 ns.
+APERTURE_SAMPLES = (("ramp", 0.100), ("ramp", -0.100), ("pulse", 2.0),
+                    ("ramp", 0.010), ("ramp", 0.030), ("ramp", 0.060),
+                    ("ramp", -0.010), ("pulse", 6.0), ("pulse", 11.0),
+                    ("dc", 0.0), ("dc", 0.0), ("dc", 0.0))
 RAMP_LEAD = 10.0           # ns of ramp before the clock edge, at most
 RAMP_REACH = 0.55          # V: a ramp stays within the span and 50 mV beyond it
 RAMP_TAIL = 4.0            # ns of ramp after the edge: past the top switch's opening
@@ -431,10 +436,10 @@ PULSE_AMPLITUDE = 1.0      # V, on the baseline BASE
 def aperture():
     """One sample every four edges, cells 0, 1 and 2 in turn, each read in the first slot the
     logic could give it (a trigger four edges after it: the slot starts at edge n + 5) and written
-    again when the logic could put it back on wsel. Three samples at the mid level give each
-    cell's pedestal; then ramps of 10 to 100 mV/ns through the mid level at the sample's clock
-    edge, up and down, and the 1.0 V shaper pulse from the baseline with the edge 2, 6 and 11 ns
-    into its leading edge (about 110, 70 and 40 mV/ns there). A ramp starts RAMP_LEAD ns before
+    again when the logic could put it back on wsel: ramps of 10 to 100 mV/ns through the mid
+    level at the sample's clock edge, up and down, the 1.0 V shaper pulse from the baseline with
+    the edge 2, 6 and 11 ns into its leading edge (about 110, 70 and 40 mV/ns there), and last a
+    sample at the mid level in each cell for its pedestal. A ramp starts RAMP_LEAD ns before
     the edge (less at 100 mV/ns, so that it stays within RAMP_REACH of the mid level), after the
     bus and the cell have settled at its starting level, so that the buffer's lag has reached its
     steady state at the sampling instant; it runs RAMP_TAIL ns past the edge, then vin returns to
