@@ -32,7 +32,7 @@ build/layout/sca_array.gds: layout/sca_array.tcl
 	@grep -q 'Magic DRC count 0$$' build/layout/sca_array.log || { tail -5 build/layout/sca_array.log; rm -f $@; exit 1; }
 
 # the logic as a d_cosim library: the shipped wake-up count, the least one (wake deck) and a
-# shorter one for the channel, pedestal and droop decks (measure/stimulus.py, N_READY_BENCH)
+# shorter one for the channel, pedestal and model decks (measure/stimulus.py, N_READY_BENCH)
 COSIM_SOURCES := rtl/sca_ctrl.sv rtl/cosim/sca_ctrl_cosim.v
 .PHONY: cosim
 cosim: build/cosim/sca_ctrl_cosim.so build/cosim/sca_ctrl_cosim_least.so build/cosim/sca_ctrl_cosim_bench.so
