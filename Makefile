@@ -45,7 +45,7 @@ build/layout/sca_array.gds: layout/sca_array.tcl
 	@grep -q 'Magic DRC count 0$$' build/layout/sca_array.log || { tail -5 build/layout/sca_array.log; rm -f $@; exit 1; }
 
 # the logic as a d_cosim library: the shipped wake-up count, the least one (wake deck) and a
-# shorter one for the channel, pedestal and droop decks (measure/stimulus.py, N_READY_BENCH)
+# shorter one for the channel, pedestal and model decks (measure/stimulus.py, N_READY_BENCH)
 COSIM_SOURCES := rtl/sca_ctrl.sv rtl/cosim/sca_ctrl_cosim.v
 .PHONY: cosim
 cosim: build/cosim/sca_ctrl_cosim.so build/cosim/sca_ctrl_cosim_least.so build/cosim/sca_ctrl_cosim_bench.so
@@ -112,6 +112,14 @@ channel: all
 	signoff sim signoff/turnstile.toml channel --corner tt
 	python3 -m measure.plot_channel $(CHANNEL_RUN) build/channel_tt.png
 	@echo "plot: build/channel_tt.png"
+
+# the aperture delay against slope at the five corners (benches/aperture.sp), and its curve for
+# the datasheet, one CSV: build/aperture_curve.csv
+APERTURE_RUN := build/signoff/records.sim.aperture
+.PHONY: aperture
+aperture: all
+	signoff sim signoff/records/records.toml aperture --corner tt,ss,ff,sf,fs -j 2
+	python3 -m measure.aperture curve $(APERTURE_RUN) build/aperture_curve.csv
 
 # one bench at typical while designing: make sim BENCH=pedestal
 .PHONY: sim
