@@ -4,6 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/sca_buffer.spice
+.include ../build/netlist/sca_bias.spice
 .include $ROOT/spice/sca_array.spice
 
 * The loop is broken between wbus and wfb by a Tian probe: a series source and a
@@ -15,13 +16,20 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* ideal 10 uA sinks stand in for sca_bias until the bias block is in this bench
-Ib1 ib1 vss 10u
-Ib2 ib2 vss 10u
-Ib3 ib3 vss 10u
-Ib4 ib4 vss 10u
-Ib5 ib5 vss 10u
-Ib6 ib6 vss 10u
+* Each copy has its own sca_bias, powered from vdd with pd low, and takes its ib_buf output as
+* in the channel. The bias's other two outputs go into pMOS diodes the size of the readout's and
+* the phase generator's bias diodes; they only keep those sinks where the channel has them.
+.subckt bias_for_buffer ib vdd vss
+Xb vss ib ib_ro ib_skew vdd vss sca_bias
+Xlr ib_ro ib_ro vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+Xls ib_skew ib_skew vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+.ends bias_for_buffer
+Xbias1 ib1 vdd vss bias_for_buffer
+Xbias2 ib2 vdd vss bias_for_buffer
+Xbias3 ib3 vdd vss bias_for_buffer
+Xbias4 ib4 vdd vss bias_for_buffer
+Xbias5 ib5 vdd vss bias_for_buffer
+Xbias6 ib6 vdd vss bias_for_buffer
 
 * shaper source, 1 kohm
 Vs1 s1 0 0.6

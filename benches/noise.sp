@@ -5,15 +5,23 @@
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/sca_buffer.spice
 .include ../build/netlist/sca_readout.spice
+.include ../build/netlist/sca_bias.spice
+.include ../build/netlist/sca_skew.spice
 .include $ROOT/spice/sca_array.spice
 
 Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
 Vss vss 0 0
 
-* ideal 10 uA sinks stand in for sca_bias until the bias block is in this bench
-Ibbuf ib_buf vss 10u
-Ibro ib_ro vss 10u
-Ibcp ib_cp vss 10u
+* The channel's own bias, wired as in turnstile_core: sca_bias feeds the buffer (ib_buf), the
+* readout (ib_ro) and the phase generator (ib_skew), and the phase generator makes pdh, here low
+* (RUN), and the read phases, here held in read (ro_rst low, clock stopped). The bias block's
+* noise reaches the held sample through both amplifiers' tails, as in the channel.
+Xbias pdh ib_buf_b ib_ro_b ib_skew vdd vss sca_bias
+* ammeters on the amplifiers' bias lines
+Vib_buf ib_buf ib_buf_b 0
+Vib_ro ib_ro ib_ro_b 0
+Xskew vss vss vss ib_skew pb pbb pt ptb g phx phxb phr phrb pdh vdd vddl vss sca_skew
 
 * The references are the bench's: their 50 ohm source resistors are kept
 * noiseless, so that the figure is the channel's own
@@ -34,7 +42,7 @@ Crefc vrefc vss 10p
 * is reported apart.
 Vs shaper 0 dc 1.1 ac 1
 Rs shaper vin 1k
-Xbuf vin wbus wbus ib_buf vss vdd vss sca_buffer
+Xbuf vin wbus wbus ib_buf pdh vdd vss sca_buffer
 Vread rd_idle 0 1.1
 * gate order per cell: wb wt wtb rd rdb
 Xarr wbus vref rd_idle rd_idle vdd vss
@@ -48,7 +56,7 @@ Xarr wbus vref rd_idle rd_idle vdd vss
 * series with the cell, so the noise is referred to the held voltage. A 1 GH
 * choke closes the loop at DC only and sets vout to 1.1 V.
 Vwrite wr_idle 0 1.1
-Xro rinv vout vout vrefr vss vdd ib_ro vss vdd vss sca_readout
+Xro rinv vout vout vrefr phx phxb ib_ro pdh vdd vss sca_readout
 Vcell vout cell_top dc 0 ac 1
 Xcell t_read b_read wr_idle wr_idle cell_top rinv vdd vss vss vss vdd vdd vss sca_cell
 * rinv wiring and the other cells' read switches (estimate)
@@ -61,6 +69,11 @@ Lread vout rinv 1G
 * opens. The loop is closed at DC only, so that a test current at 10 MHz sees
 * the whole capacitance of rinv and none of the loop
 Xcp cp_inv cp_out cp_fb vrefc vdd vss ib_cp vss vdd vss sca_readout
+* the reset copy's own bias; its other outputs into diodes the size of the buffer's and the
+* phase generator's bias diodes, which only keep those sinks in saturation
+Xbias_cp vss ib_cpb ib_cp ib_cps vdd vss sca_bias
+Xcpb ib_cpb ib_cpb vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+Xcps ib_cps ib_cps vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 Lcp cp_out cp_fb 1G
 Ccpp cp_inv vss 0.3p
 Ccpl cp_out vss 2p
@@ -72,6 +85,10 @@ Icp 0 cp_inv dc 0 ac 1
 
 * absolute temperature, from the corner
 Btemp kelvin 0 v=temper+273.15
+
+* the read copy starts from the read state: its window comparators' timer (rl) low, as a read
+* leaves it after reset; read_error below fails the deck if the op lands elsewhere
+.nodeset v(xro.rl)=0 v(vout)=1.1
 
 .control
 set num_threads=1
@@ -90,6 +107,20 @@ if read_error > 10m
   set failed = 1
 end
 if reset_error > 10m
+  set failed = 1
+end
+* the phase generator must hold RUN (pdh low) and the read phase (phx low)
+let phase_error = abs(v(pdh)) + abs(v(phx)) + abs(v(phxb) - v(vdd))
+if phase_error > 10m
+  set failed = 1
+end
+let ib_buf_ua = 1e6*i(vib_buf)
+let ib_ro_ua = 1e6*i(vib_ro)
+echo "bias: buffer $&ib_buf_ua uA, readout $&ib_ro_ua uA"
+if ib_buf_ua < 2
+  set failed = 1
+end
+if ib_ro_ua < 2
   set failed = 1
 end
 echo "operating point: wbus $&v(wbus), vout $&v(vout), reset $&v(cp_out) V, $kelvin K"

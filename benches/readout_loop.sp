@@ -4,6 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/sca_readout.spice
+.include ../build/netlist/sca_bias.spice
 .include $ROOT/spice/sca_array.spice
 
 * Flip-around (phx low), copies 1 to 3 at vout 0.6, 1.1 and 1.6 V: one storage
@@ -18,11 +19,18 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* ideal 10 uA sinks stand in for sca_bias until the bias block is in this bench
-Ib1 ib1 vss 10u
-Ib2 ib2 vss 10u
-Ib3 ib3 vss 10u
-Ib4 ib4 vss 10u
+* Each copy has its own sca_bias, powered from vdd with pd low, and takes its ib_ro output as
+* in the channel. The bias's other two outputs go into pMOS diodes the size of the buffer's and
+* the phase generator's bias diodes; they only keep those sinks where the channel has them.
+.subckt bias_for_readout ib vdd vss
+Xb vss ib_buf ib ib_skew vdd vss sca_bias
+Xlb ib_buf ib_buf vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+Xls ib_skew ib_skew vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+.ends bias_for_readout
+Xbias1 ib1 vdd vss bias_for_readout
+Xbias2 ib2 vdd vss bias_for_readout
+Xbias3 ib3 vdd vss bias_for_readout
+Xbias4 ib4 vdd vss bias_for_readout
 
 * vrefr, 50 ohm bench source with its decoupling; one per copy
 Vr vr0 0 1.1
@@ -75,6 +83,12 @@ Vp4 rfb4 rout4 dc 0 ac {1-sw}
 Ip4 0 rfb4 dc 0 ac {sw}
 Cp4 rinv4 vss 0.3p
 Cl4 rout4 vss 2p
+
+* The window comparators' timer (rl) gives the flip-around copies a second DC state, with eq on,
+* rout tied to vrefr and rinv outside the window; the channel never starts there (each read
+* starts from reset, which clears rl). The operating point is started from the read state; the
+* level check below fails the deck if it still lands in the other one.
+.nodeset v(x1.rl)=0 v(x2.rl)=0 v(x3.rl)=0 v(vout1)=0.6 v(vout2)=1.1 v(vout3)=1.6
 
 .control
 set num_threads=1

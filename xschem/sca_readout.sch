@@ -14,12 +14,12 @@ C {lab_pin.sym} -20 -300 0 0 {name=p2 lab=ib}
 C {lab_pin.sym} 20 -270 0 0 {name=p3 lab=ib}
 C {lab_pin.sym} 20 -300 0 0 {name=p4 lab=vdd}
 T {bias diode: sca_bias sinks 10 uA here; in SLEEP MPB holds it at vdd} 40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M5 l=0.5u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=M5 l=0.5u w=96u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=p5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=p6 lab=ib}
 C {lab_pin.sym} 420 -270 0 0 {name=p7 lab=tail}
 C {lab_pin.sym} 420 -300 0 0 {name=p8 lab=vdd}
-T {tail 20x MB (0.2 mA tt): slew 0.06 V/ns at ss into Cc} 440 -350 0 0 0.2 0.2 {}
+T {tail 24x MB (0.24 mA tt): the larger Cc needs it, or a read from a rail misses by 30 mV at ss} 440 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=p9 lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=p10 lab=rinv}
@@ -32,13 +32,13 @@ C {lab_pin.sym} 580 0 0 0 {name=p14 lab=vrefr}
 C {lab_pin.sym} 620 30 0 0 {name=p15 lab=stage1}
 C {lab_pin.sym} 620 0 0 0 {name=p16 lab=tail}
 T {(+) input on vrefr; well on tail like the buffer} 640 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M3 l=1.5u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=M3 l=1.5u w=43.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=p17 lab=mirror}
 C {lab_pin.sym} 180 300 0 0 {name=p18 lab=mirror}
 C {lab_pin.sym} 220 330 0 0 {name=p19 lab=vss}
 C {lab_pin.sym} 220 300 0 0 {name=p20 lab=vss}
-T {mirror diode; L 1.5u for first-stage gain (input fixed at 1.1 V)} 240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=M4 l=1.5u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror diode; L 1.5u for first-stage gain (input fixed at 1.1 V); W 1.2x with the tail, so stage1 = mirror as before} 240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=M4 l=1.5u w=43.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=p21 lab=stage1}
 C {lab_pin.sym} 580 300 0 0 {name=p22 lab=mirror}
 C {lab_pin.sym} 620 330 0 0 {name=p23 lab=vss}
@@ -56,14 +56,14 @@ C {lab_pin.sym} 980 -300 0 0 {name=p30 lab=pgate}
 C {lab_pin.sym} 1020 -270 0 0 {name=p31 lab=rout}
 C {lab_pin.sym} 1020 -300 0 0 {name=p32 lab=vdd}
 T {pull-up 30x MB; gate driven from stage1 through Cb (class-AB)} 1040 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=Cc model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=p33 lab=comp}
 C {lab_pin.sym} 800 130 0 0 {name=p34 lab=stage1}
-T {Miller 3.0 pF: narrower read bandwidth for noise; a read settles in 36 ns at ss} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Miller 4.0 pF: read bandwidth for the noise row with the bias block's own noise (R19); flip-around unity gain 27.5 MHz at ss} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rz w=1e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 0 {name=p35 lab=rout}
 C {lab_pin.sym} 800 -70 0 0 {name=p36 lab=comp}
-T {about 0.48 kOhm: its noise, about kT Rz gm2/CL, was 61 uV at 0.9 kOhm; PM in reset still 66 deg at ff} 840 -150 0 0 0.2 0.2 {}
+T {about 0.4 kOhm: its noise, about kT Rz gm2/CL, was 61 uV at 0.9 kOhm; PM in reset 70.7 deg at ff with Cc 4 pF} 840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=Cb model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=p37 lab=pgate}
 C {lab_pin.sym} 1400 30 0 0 {name=p38 lab=stage1}
