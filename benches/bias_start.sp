@@ -14,13 +14,13 @@
 * (ib_ro) and the phase generator (ib_skew), and the phase generator makes pdh, the vdd-level
 * power-down of all four, from the logic's pd. vddl is up from the start; vdd ramps from 0 in
 * 200 ns with pd low (RUN), so the beta multiplier must start while its supply rises and its
-* loads take their charge. SLEEP from 1.5 us, pd released at 3.0 us: the second start.
+* loads take their charge. SLEEP from 0.9 us, pd released at 1.4 us: the second start.
 Vdd vdd 0 PWL(0 0 200n {vdd})
 Vddl vddl 0 {vddl}
 
 * logic bits reach the analog through kit inverters at vddl, as in the channel; the sources
 * drive their inverted levels through 50 ohm with 0.3 ns edges
-Vpd pd_src 0 PWL(0 {vddl} 1.5u {vddl} 1.5003u 0 3u 0 3.0003u {vddl})
+Vpd pd_src 0 PWL(0 {vddl} 0.9u {vddl} 0.9003u 0 1.4u 0 1.4003u {vddl})
 Rpd pd_src pd_in 50
 Xi_pd pd pd_in vddl 0 sg13g2_inv_1
 * the readout sits in reset (ro_rst high), as the logic keeps it between reads and in SLEEP
@@ -72,7 +72,7 @@ Cphxb phxb 0 20f
 .control
 set num_threads=1
 save i(vm_buf) i(vm_ro) i(vm_skew) i(vbss) i(vdd) v(pdh) v(vdd)
-tran 0.5n 4.5u
+tran 0.5n 2.1u
 
 let ib = i(vm_buf)
 let ir = i(vm_ro)
@@ -98,32 +98,32 @@ let is_off = -1
 let isleep = 1
 let iall = 1
 let t_release = -1
-meas tran ib_ramp avg ib from=1.355u to=1.455u > /dev/null
-meas tran ir_ramp avg ir from=1.355u to=1.455u > /dev/null
-meas tran is_ramp avg is from=1.355u to=1.455u > /dev/null
-meas tran ib_pd avg ib from=4.355u to=4.455u > /dev/null
-meas tran ir_pd avg ir from=4.355u to=4.455u > /dev/null
-meas tran is_pd avg is from=4.355u to=4.455u > /dev/null
-meas tran ib_off avg ib from=2.90u to=2.95u > /dev/null
-meas tran ir_off avg ir from=2.90u to=2.95u > /dev/null
-meas tran is_off avg is from=2.90u to=2.95u > /dev/null
-meas tran isleep avg i(vbss) from=2.5u to=2.95u > /dev/null
-meas tran iall avg i(vdd) from=2.5u to=2.95u > /dev/null
-meas tran t_release when v(pdh)=$&vhalf fall=1 from=2.9u > /dev/null
+meas tran ib_ramp avg ib from=0.755u to=0.855u > /dev/null
+meas tran ir_ramp avg ir from=0.755u to=0.855u > /dev/null
+meas tran is_ramp avg is from=0.755u to=0.855u > /dev/null
+meas tran ib_pd avg ib from=1.955u to=2.055u > /dev/null
+meas tran ir_pd avg ir from=1.955u to=2.055u > /dev/null
+meas tran is_pd avg is from=1.955u to=2.055u > /dev/null
+meas tran ib_off avg ib from=1.30u to=1.35u > /dev/null
+meas tran ir_off avg ir from=1.30u to=1.35u > /dev/null
+meas tran is_off avg is from=1.30u to=1.35u > /dev/null
+meas tran isleep avg i(vbss) from=1.0u to=1.35u > /dev/null
+meas tran iall avg i(vdd) from=1.0u to=1.35u > /dev/null
+meas tran t_release when v(pdh)=$&vhalf fall=1 from=1.3u > /dev/null
 
 * the zero-current state must be left in both cases, and SLEEP must reach it on every output
 let ok = (ib_ramp gt 2u) & (ir_ramp gt 2u) & (is_ramp gt 2u)
-let ok = ok & (ib_pd gt 2u) & (ir_pd gt 2u) & (is_pd gt 2u) & (t_release gt 2.9u)
+let ok = ok & (ib_pd gt 2u) & (ir_pd gt 2u) & (is_pd gt 2u) & (t_release gt 1.3u)
 let ok = ok & (abs(ib_off) lt 0.01*ib_pd) & (abs(ir_off) lt 0.01*ir_pd) & (abs(is_off) lt 0.01*is_pd)
 
 * the end of the last cycle whose mean is outside the 2 % band on any line, after each start:
-* cycles 0 to 53 after the supply ramp, 120 to 173 after pd's release
+* cycles 0 to 33 after the supply ramp, 56 to 81 after pd's release
 let t_ramp_end = 0
 let t_pd_end = 0
 let k = 0
-while k lt 174
-  if k eq 54
-    let k = 120
+while k lt 82
+  if k eq 34
+    let k = 56
   end
   let ta = c0 + k*tcyc
   let tb = ta + tcyc
@@ -136,7 +136,7 @@ while k lt 174
   if (mb lt -0.5) | (mr lt -0.5) | (ms lt -0.5)
     let ok = 0
   end
-  if k lt 54
+  if k lt 34
     let out = (abs(mb - ib_ramp) gt 0.02*ib_ramp) | (abs(mr - ir_ramp) gt 0.02*ir_ramp) | (abs(ms - is_ramp) gt 0.02*is_ramp)
     if out
       let t_ramp_end = tb
@@ -152,9 +152,9 @@ end
 * the band must be reached, and held, well before each window ends; a start inside the first
 * cycle after pd's release counts as that cycle's end
 if t_pd_end eq 0
-  let t_pd_end = c0 + 121*tcyc
+  let t_pd_end = c0 + 57*tcyc
 end
-let ok = ok & (t_ramp_end gt 0) & (t_ramp_end lt 1.2u) & (t_pd_end lt 4.2u)
+let ok = ok & (t_ramp_end gt 0) & (t_ramp_end lt 0.7u) & (t_pd_end lt 1.9u)
 let t_ramp = t_ramp_end - 200n
 let t_pd = t_pd_end - t_release
 let t_worst = t_ramp

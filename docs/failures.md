@@ -330,9 +330,12 @@ to 1.6 V, three reads a trigger), read by read. The figures of attempts 1 to 5 a
 
 ## The noise bench with the channel's own bias
 
-These runs were made on a working copy of commit 023e74f with sca_bias in the noise bench in
-place of its ideal 10 µA sinks (signoff sim of noise and the block benches at each corner); the
-change is not in this tree yet (doc/design_review.rst, R14).
+The first runs were made on a working copy of commit 023e74f with sca_bias in the noise bench in
+place of its ideal 10 µA sinks (signoff sim of noise and the block benches at each corner). The
+change went in at commit 023a61c: the noise, buffer_loop and readout_loop benches hold sca_bias
+(and the noise bench sca_skew, which makes pdh and phx), the bias core is at 4 µm length, and the
+readout has Cc 4.0 pF, a 24× tail, a 43.2 µm mirror and Rz 1.3 µm; noise then reads 144.5 to
+198.15 µV over the five corners (signoff sim of noise at 023a61c).
 
 - **The ideal sinks hid 10 µV at ff.** With sca_bias the ff noise read 208.7 µV against 198.7.
   The constant-gm current is 13.97 µA at ff (85 °C, low-corner rppd), and ideal sinks at that
@@ -347,3 +350,53 @@ change is not in this tree yet (doc/design_review.rst, R14).
   constant. Smaller filters (12.5 kΩ with 2 or 1 pF) still read 1.0 to 3.7 mV at tt. Reverted.
 - **A larger Cc starves the rail-start read unless the tail grows with it.** Cc 4.0 pF on the 20×
   tail read 29.9 mV at ss; with a 24× tail it reads 0.376 mV.
+- **Further trims of the readout for noise margin all broke another row** (each on top of the
+  change above, signoff sim at ff and ss on the working tree of 023a61c): 2 pF of MIM from the
+  readout's ib to vdd gave 195.95 µV at ff but readout_wake 329 ns at ss, because the wake
+  pulse has to charge it; 1 pF of MIM on rout gave 193.3 µV but rail_start_read 0.88 mV at ss;
+  a 120 µm input pair gave 196.5 µV but rail_start_read 1.29 mV at ss; Cc 3.5 pF with the 24×
+  tail gave 199.93 µV, no margin. None was kept; the noise row has 1.85 µV of margin at ff.
+
+## Bias start-up with its real loads
+
+- **The 2 % band on the bias currents was never reached** in the first bench with the real
+  buffer, readout and phase generator on the bias lines: the phase generator's delay line kicks
+  every line by about 4 % peak to peak at each clock edge, through the sinks' common gate. Fix:
+  each line is judged on its mean over each clock cycle.
+- **A cycle mean from before the supply rises was slightly negative at tt**, and the bench's
+  failed-measure sentinel (−1) took it for a failure. Fix: the sentinel tests below −0.5 A.
+- **The 4 µm bias core starts slower:** after pd is released all three currents reach 3.1 times
+  their settled value in the first cycle, and the start takes 0.15 to 0.18 µs, against 0.053 µs
+  for the old 2/2 µm core on the same bench (tt). It is within the row's 2 µs and is left so.
+
+## Droop
+
+- **The droop of 0.40 to 0.46 mV per µs was a read-order effect, not leakage.** The read
+  switches leave a released cell's floating plates 0.2 to 0.25 V low in common mode, and the
+  drawn array couples neighbouring bottom plates by 1.36 fF. When a cell that had been read
+  rejoins the bus, its bottom plate jumps back to vref and moves the charge of the neighbour
+  sampled just before it by about 1.4 mV per volt. In the old droop deck the second sample of
+  a held cell was followed onto the bus by a neighbour that had been read in the first trigger,
+  and not the first time. With the fifteen bottom-to-bottom capacitances taken out of the
+  extraction, the same deck read 0.019 mV instead of 0.405 mV (tt at 85 °C, by hand on tree
+  b915a60); the held plates moved by at most 0.12 mV in either hold, and rshunt of 1e15 instead
+  of 1e12 changed nothing. Fix in the bench: one held cell (cell 0) takes both levels in turn,
+  between the array's dummy and a cell rewritten every cycle, with no write and no bus change
+  while a read is open (benches/droop.sp on benches/cells_bench.inc). The coupling itself is
+  still in the array; it bears on the three adjacent cells of a trigger, on the pedestal spread
+  of the drawn cells and on the model's agreement (doc/design_review.rst, R21, R22).
+- **Two held cells side by side** in the first cut of the few-cell droop bench read +0.45 mV,
+  exactly when the released cell 0 rejoined the bus during cell 1's read: the same coupling.
+
+## The aperture delay against slope
+
+- **t_ap rises with slope and differs between rising and falling edges** (make aperture at commit
+  1a37c78): from 10 to 100 mV/ns it rises by 0.28 ns at ss, 0.15 at sf, 0.11 at tt, 0.09 at fs
+  and 0.04 at ff, and falling edges read 0.14 to 0.49 ns earlier. Cause, found on a buffer-alone
+  ramp deck: the tail node of the buffer's input pair follows vin, and the tail source's
+  gate-drain capacitance pushes ib by about ±27 mV during a fast edge, so the tail current
+  drops on rising edges and rises on falling ones (an even-order error of −12.4 mV at tt and
+  −18.8 mV at ss at 100 mV/ns; with the tail's gate driven from an ideal copy of ib, as a check
+  only, −0.3 mV at ss). Tried: 1 pF from ib to pgate (ramps flat, but buffer_stability 55.8° at
+  ff and buffer_wake 0.559 µs at ss); a 4× buffered bias mirror for the tail (the error only
+  halved, for 80 µA more); a class-A pull-up (the error reversed, +5.8 mV). None was kept.
