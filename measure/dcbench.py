@@ -12,7 +12,6 @@ import sys
 import numpy as np
 
 from measure.channel import PERIOD, clock_edges, load, read_table
-from measure.stimulus import CELLS
 from measure.waves import MeasureError, at, mean_between
 
 WAKE_BAND = 1e-3           # a settled pedestal is within 1 mV
@@ -22,12 +21,11 @@ SETTLED_SPAN = 0.5e-6
 
 def cell_pedestals(w, plan):
     """Each cell's pedestal (V), read less the DC level, averaged over its reads; cells 0 to 15."""
-    rows = read_table(w, plan)
-    offset = rows["value"] - plan["level"]
-    cells = sorted(set(rows["cell"].tolist()))
-    if cells != list(range(16)):
-        raise MeasureError(f"reads cover cells {cells}, not all sixteen")
-    return np.array([offset[rows["cell"] == c].mean() for c in range(16)])
+    offset = cell_reads(w, plan) - plan["level"]
+    cell = np.array([r["cell"] for r in plan["reads"]])
+    if sorted(set(cell.tolist())) != list(range(16)):
+        raise MeasureError(f"reads cover cells {sorted(set(cell.tolist()))}, not all sixteen")
+    return np.array([offset[cell == c].mean() for c in range(16)])
 
 
 def pedestal(w, plan):
@@ -40,10 +38,11 @@ READ_WINDOW = 0.1          # a read more than 0.1 V from its written level did n
 
 
 def cell_reads(w, plan):
-    """The reads of a few-cell bench (benches/cells_bench.inc), each taken by the ADC at its
-    planned instant, checked against the record: the clock's edges where the plan has them, the
-    read's cell alone on rsel and the readout out of reset at that instant, and the value near
-    the level written. One value (V) for each of plan["reads"]."""
+    """The reads of a bench whose logic bits come from the bench (the few-cell benches and the
+    pedestal deck), each taken by the ADC at its planned instant, checked against the record: the
+    clock's edges where the plan has them, the read's cell alone on rsel and the readout out of
+    reset at that instant, and the value near the level written. One value (V) for each of
+    plan["reads"]."""
     t = w["time"]
     vddl = float(np.median(w["vddl"]))
     edges = clock_edges(t, w["clk"], vddl)
@@ -55,7 +54,8 @@ def cell_reads(w, plan):
         when = read["read_ns"] * 1e-9
         if when > t[-1] or when > edges[-1] + period:
             raise MeasureError(f"the record ends before the read of cell {read['cell']} at {read['read_ns']:.1f} ns")
-        selected = [c for c in CELLS if at(t, w[f"a_rsel{c}"], when)[0] < vddl / 2]
+        w[f"a_rsel{read['cell']}"]              # the read cell's select must be in the record
+        selected = [c for c in range(16) if f"a_rsel{c}" in w and at(t, w[f"a_rsel{c}"], when)[0] < vddl / 2]
         if selected != [read["cell"]]:
             raise MeasureError(f"cells {selected} on rsel at {read['read_ns']:.1f} ns, planned {read['cell']}")
         if at(t, w["a_ro_rst"], when)[0] < vddl / 2:

@@ -89,6 +89,12 @@ class Wave:
             t = i * resolution
             self.to(t0 + t, base + amplitude * shape(t))
 
+    def until(self, stop):
+        """The wave held at its last level up to `stop`."""
+        if stop > self.points[-1][0]:
+            self.to(stop, self.level)
+        return self
+
     def spice(self, name, node, ref="0"):
         lines = [f"{name} {node} {ref} PWL("]
         for t, v in self.points:
@@ -316,16 +322,79 @@ def dc_bench(name, triggers, latency, level, run_edge=RUN_EDGE, rd_en_low=None):
 # reads cover all sixteen cells (found by simulating the logic at the bench's wake-up count:
 # with one latency for all, no six triggers do)
 PEDESTAL_LATENCIES = (4, 12, 10, 7, 4, 12)
+# The pedestal deck starts awake at this rising edge of the logic's run, just before the first
+# sample that it reads: every cell starts with its plates at the reference, as a write of the
+# DC level leaves them, so the wake-up before it would only repeat what the wake deck shows.
+PEDESTAL_CUT = 24
 
 
-def pedestal():
-    """DC input; six triggers whose reads cover all sixteen cells."""
+def pedestal(replay=REPLAY):
+    """DC input; the logic's own outputs for six triggers whose reads cover all sixteen cells,
+    from the logic simulated alone (at the decks' wake-up count), from rising edge PEDESTAL_CUT
+    on; the deck's time starts there."""
     triggers = [30 + 13 * j for j in range(len(PEDESTAL_LATENCIES))]
     vin, controls, plan = dc_bench("pedestal", triggers, PEDESTAL_LATENCIES[0], 1.1)
     for trigger, latency in zip(plan["triggers"], PEDESTAL_LATENCIES):
         trigger["latency"] = latency
-    plan["n_ready"] = N_READY_BENCH
-    return vin, controls, plan
+    vin.to(plan["stop_ns"] + PERIOD, 1.1)          # the logic runs on past the last read's release
+    bits, reads = replayed_outputs(replay, vin, controls, plan, PEDESTAL_CUT)
+    stop = max(r["read_ns"] for r in reads) + 5.0
+    plan = {"bench": "pedestal", "period_ns": PERIOD, "clk0_ns": CLK0, "stop_ns": stop, "level": 1.1,
+            "cut_cycle": PEDESTAL_CUT, "latencies": list(PEDESTAL_LATENCIES),
+            "triggers": [t - PEDESTAL_CUT for t in triggers],
+            "reads": [{**r, "level": 1.1} for r in reads]}
+    level = Wave(1.1)
+    level.to(stop, 1.1)
+    return level, {name: wave.until(stop) for name, wave in bits.items()}, plan
+
+
+def replayed_outputs(replay, vin, controls, plan, cut):
+    """The logic's bits into the analog (a_wsel<c>, a_rsel<c>, a_ro_rst: inverted, as the
+    logic's QN outputs are) and its reads, from the logic simulated alone in `replay`, each change
+    LOGIC_DELAY after its clock edge with LOGIC_EDGE edges, on a time axis that starts at rising
+    edge `cut` less half a cycle (a whole number of cycles, so the clock keeps its edges). pd
+    must already be low there."""
+    shift = cut * PERIOD
+    selects = [w for w in replay_lines(replay, vin, controls, plan, "sel") if "x" not in "".join(w[2:])]
+    names = [f"a_wsel{c}" for c in range(16)] + [f"a_rsel{c}" for c in range(16)] + ["a_ro_rst"]
+    changes = {name: [] for name in names}
+    rsel_on = {c: [] for c in range(16)}
+    for word in selects:
+        t = float(word[1]) + LOGIC_DELAY - shift
+        wsel, rsel, ro_rst, pd = int(word[2], 16), int(word[3], 16), int(word[4]), int(word[5])
+        if t >= -PERIOD / 2 and pd:
+            raise ValueError(f"the logic is in SLEEP at {t:.1f} ns of the deck")
+        levels = {f"a_wsel{c}": 1 - (wsel >> c & 1) for c in range(16)}
+        levels.update({f"a_rsel{c}": 1 - (rsel >> c & 1) for c in range(16)})
+        levels["a_ro_rst"] = 1 - ro_rst
+        for name, level in levels.items():
+            if not changes[name] or changes[name][-1][1] != level:
+                changes[name].append((t, level))
+        for c in range(16):
+            if not rsel_on[c] or rsel_on[c][-1][1] != rsel >> c & 1:
+                rsel_on[c].append((t, rsel >> c & 1))
+
+    bits = {}
+    for name, steps in changes.items():
+        before = [level for t, level in steps if t < 0]
+        wave = Wave(float(before[-1] if before else steps[0][1]))
+        for t, level in steps:
+            if t > 0 and level != wave.level:
+                wave.to(t, wave.level)
+                wave.to(t + LOGIC_EDGE, float(level))
+        bits[name] = wave
+
+    reads = []
+    for word in replay_lines(replay, vin, controls, plan, "read"):
+        edge_ns, cell = float(word[1]), int(word[2])
+        read_ns = edge_ns + LOGIC_DELAY + LOGIC_EDGE / 2 - shift
+        ons = [t for t, on in rsel_on[cell] if on and t < read_ns]
+        offs = [t for t, on in rsel_on[cell] if not on and t > read_ns]
+        if read_ns < 0 or not ons or not offs:
+            raise ValueError(f"the read of cell {cell} at {edge_ns} ns is not inside the deck")
+        reads.append({"cell": cell, "slot": int(word[3]), "read_ns": read_ns,
+                      "rsel_ns": [max(t for t in ons), min(offs)]})
+    return bits, reads
 
 
 # --- the few-cell benches (benches/cells_bench.inc): cells 0 to 2 under their own controls, the
@@ -718,9 +787,10 @@ def events(vin, controls, plan):
     return "".join(f"{t:.4f} {name} {value}\n" for t, _, name, value in lines)
 
 
-BENCHES = {"channel": channel, "pedestal": pedestal, "wake": wake, "model": model}
-# the few-cell benches (benches/cells_bench.inc)
-CELL_BENCHES = {"droop": droop, "aperture": aperture}
+BENCHES = {"channel": channel, "wake": wake, "model": model}
+# the benches whose logic bits come from the bench: the few-cell benches (benches/cells_bench.inc)
+# and the pedestal deck (benches/core_bench.inc)
+CELL_BENCHES = {"droop": droop, "aperture": aperture, "pedestal": pedestal}
 
 
 def main(argv):

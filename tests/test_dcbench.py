@@ -10,7 +10,7 @@ LEVEL = 1.1
 
 
 def pedestals(values):
-    return synthetic.dc_record("pedestal", lambda r: r % 16, lambda r, c, t: LEVEL + values[c])
+    return synthetic.cells_record("pedestal", lambda number, read: LEVEL + values[read["cell"]])
 
 
 def test_pedestal_sigma_of_known_cells():
@@ -34,8 +34,16 @@ def test_pedestal_scales_with_the_spread():
 
 
 def test_pedestal_needs_every_cell():
-    w, plan = synthetic.dc_record("pedestal", lambda r: r % 15, lambda r, c, t: LEVEL)
+    w, plan = synthetic.cells_record("pedestal", lambda number, read: LEVEL)
+    plan["reads"] = [r for r in plan["reads"] if r["cell"] != 5]
     with pytest.raises(MeasureError, match="sixteen"):
+        dcbench.pedestal(w, plan)
+
+
+def test_pedestal_read_of_another_cell_fails():
+    w, plan = synthetic.cells_record("pedestal", lambda number, read: LEVEL)
+    plan["reads"][3]["cell"] = (plan["reads"][3]["cell"] + 1) % 16
+    with pytest.raises(MeasureError, match="on rsel"):
         dcbench.pedestal(w, plan)
 
 

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from measure import model_records as mr
+from measure import stimulus
 from measure.stimulus import rise
 from measure.waves import MeasureError
 
@@ -112,11 +113,11 @@ def test_replay_runs_the_channel_deck_stimulus(replay, tmp_path):
     assert 1.55 < reads[-2, 3] < 1.6
 
 
-def test_pedestal_deck_reads_every_cell(replay, tmp_path):
-    text, plan = mr.deck_stimulus("pedestal")
-    reads = mr.replay(replay, PARAMS, tmp_path / "pedestal.stim", text, "+noiseless")
-    assert len(reads) == 3 * len(plan["triggers"]) == 18
-    assert sorted(set(reads[:, 1].astype(int))) == list(range(16))
+def test_pedestal_deck_reads_every_cell():
+    # the pedestal deck's reads are the logic's own, replayed: eighteen, covering every cell
+    _, _, plan = stimulus.pedestal()
+    assert len(plan["reads"]) == 18
+    assert sorted({r["cell"] for r in plan["reads"]}) == list(range(16))
 
 
 def test_replay_fails_on_a_garbled_parameter_file(replay, tmp_path):
