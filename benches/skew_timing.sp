@@ -1,4 +1,4 @@
-* skew_timing: sca_skew biased by sca_bias, driving 16 sca_cellctl and the array
+* skew_timing: sca_skew with sca_bias, driving 3 sca_cellctl, the gates of 13 more, and the array
 .param vdd=3.3 vddl=1.2
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
@@ -65,22 +65,23 @@ Rwsel2 wsel2_src wsel2 50
 Xc0 wsel0 sel_lo pb pbb pt ptb g phr phrb wb0 wt0 wtb0 rd0 rdb0 vdd vddl 0 sca_cellctl
 Xc1 sel_lo sel_hi pb pbb pt ptb g phr phrb wb1 wt1 wtb1 rd1 rdb1 vdd vddl 0 sca_cellctl
 Xc2 wsel2 sel_lo pb pbb pt ptb g phr phrb wb2 wt2 wtb2 rd2 rdb2 vdd vddl 0 sca_cellctl
-Xc3 sel_lo sel_lo pb pbb pt ptb g phr phrb wb3 wt3 wtb3 rd3 rdb3 vdd vddl 0 sca_cellctl
-Xc4 sel_lo sel_lo pb pbb pt ptb g phr phrb wb4 wt4 wtb4 rd4 rdb4 vdd vddl 0 sca_cellctl
-Xc5 sel_lo sel_lo pb pbb pt ptb g phr phrb wb5 wt5 wtb5 rd5 rdb5 vdd vddl 0 sca_cellctl
-Xc6 sel_lo sel_lo pb pbb pt ptb g phr phrb wb6 wt6 wtb6 rd6 rdb6 vdd vddl 0 sca_cellctl
-Xc7 sel_lo sel_lo pb pbb pt ptb g phr phrb wb7 wt7 wtb7 rd7 rdb7 vdd vddl 0 sca_cellctl
-Xc8 sel_lo sel_lo pb pbb pt ptb g phr phrb wb8 wt8 wtb8 rd8 rdb8 vdd vddl 0 sca_cellctl
-Xc9 sel_lo sel_lo pb pbb pt ptb g phr phrb wb9 wt9 wtb9 rd9 rdb9 vdd vddl 0 sca_cellctl
-Xc10 sel_lo sel_lo pb pbb pt ptb g phr phrb wb10 wt10 wtb10 rd10 rdb10 vdd vddl 0 sca_cellctl
-Xc11 sel_lo sel_lo pb pbb pt ptb g phr phrb wb11 wt11 wtb11 rd11 rdb11 vdd vddl 0 sca_cellctl
-Xc12 sel_lo sel_lo pb pbb pt ptb g phr phrb wb12 wt12 wtb12 rd12 rdb12 vdd vddl 0 sca_cellctl
-Xc13 sel_lo sel_lo pb pbb pt ptb g phr phrb wb13 wt13 wtb13 rd13 rdb13 vdd vddl 0 sca_cellctl
-Xc14 sel_lo sel_lo pb pbb pt ptb g phr phrb wb14 wt14 wtb14 rd14 rdb14 vdd vddl 0 sca_cellctl
-Xc15 sel_lo sel_lo pb pbb pt ptb g phr phrb wb15 wt15 wtb15 rd15 rdb15 vdd vddl 0 sca_cellctl
+* cells 3 to 15 are deselected throughout: in place of their controls, the gates those
+* controls hang on the phase lines, 13 times each, as in cells_bench.inc. Terminals as in
+* build/netlist/sca_cellctl.spice with wsel and rsel low (sel, f, rs, y, wb at 0; selb, enb, rdb,
+* wbm, ym at vdd): pbb drives XMBP1 6/0.4 p (wbm) and XMBN1 2/0.45 n (wb), ptb XMYP1 6/0.4 p (ym)
+* and XMYN1 1/0.45 n (y), g XMG 8/0.45 n ng=2 (f), phr XMDP1 2/0.4 p (rdb) and XMDN1 2/0.45 n
+* (drain rdb; its source rdm floats behind the off XMDN2 and is tied to vdd here); pb, pt and
+* phrb drive no gate in the control
+xlpbbp vdd pbb vdd vdd sg13_hv_pmos w=78u l=0.4u ng=13
+xlpbbn 0 pbb 0 0 sg13_hv_nmos w=26u l=0.45u ng=13
+xlptbp vdd ptb vdd vdd sg13_hv_pmos w=78u l=0.4u ng=13
+xlptbn 0 ptb 0 0 sg13_hv_nmos w=13u l=0.45u ng=13
+xlg 0 g 0 0 sg13_hv_nmos w=104u l=0.45u ng=26
+xlphrp vdd phr vdd vdd sg13_hv_pmos w=26u l=0.4u ng=13
+xlphrn vdd phr vdd 0 sg13_hv_nmos w=26u l=0.45u ng=13
 
 * the array: write bus at 1.1 V through 100 ohm, reference through 50 ohm, read nets held at
-* the reference through 10 kohm
+* the reference through 10 kohm; cells 3 to 15 off (wb wt wtb rd rdb at 0 0 vdd 0 vdd)
 Vwbus wbus_src 0 1.1
 Rwbus wbus_src wbus 100
 Vref vref_src 0 1.1
@@ -89,10 +90,10 @@ Vrefr vrefr 0 1.1
 Rrout vrefr rout 10k
 Rrinv vrefr rinv 10k
 Xarr wbus vref rout rinv vdd 0 wb0 wt0 wtb0 rd0 rdb0 wb1 wt1 wtb1 rd1 rdb1 wb2 wt2 wtb2 rd2 rdb2
-+ wb3 wt3 wtb3 rd3 rdb3 wb4 wt4 wtb4 rd4 rdb4 wb5 wt5 wtb5 rd5 rdb5 wb6 wt6 wtb6 rd6 rdb6
-+ wb7 wt7 wtb7 rd7 rdb7 wb8 wt8 wtb8 rd8 rdb8 wb9 wt9 wtb9 rd9 rdb9 wb10 wt10 wtb10 rd10 rdb10
-+ wb11 wt11 wtb11 rd11 rdb11 wb12 wt12 wtb12 rd12 rdb12 wb13 wt13 wtb13 rd13 rdb13
-+ wb14 wt14 wtb14 rd14 rdb14 wb15 wt15 wtb15 rd15 rdb15 sca_array
++ 0 0 vdd 0 vdd  0 0 vdd 0 vdd  0 0 vdd 0 vdd  0 0 vdd 0 vdd  0 0 vdd 0 vdd
++ 0 0 vdd 0 vdd  0 0 vdd 0 vdd  0 0 vdd 0 vdd  0 0 vdd 0 vdd  0 0 vdd 0 vdd
++ 0 0 vdd 0 vdd  0 0 vdd 0 vdd  0 0 vdd 0 vdd
++ sca_array
 * in SLEEP every cell's plates float: the operating point starts them at the reference
 .ic v(xarr.t0)=1.1 v(xarr.b0)=1.1 v(xarr.t1)=1.1 v(xarr.b1)=1.1 v(xarr.t2)=1.1 v(xarr.b2)=1.1
 + v(xarr.t3)=1.1 v(xarr.b3)=1.1 v(xarr.t4)=1.1 v(xarr.b4)=1.1 v(xarr.t5)=1.1 v(xarr.b5)=1.1
