@@ -4,8 +4,11 @@
 * each LOGIC_DELAY after its clock edge as the channel decks' logic gives them. The deck starts in
 * RUN from its operating point. A deck includes this after its stimulus.
 
-* KLU solves the matrix in about a fifth less CPU than Sparse, on the same time points
-.options klu
+* KLU solves the matrix in about a fifth less CPU than Sparse, on the same time points. trtol=1 is
+* the step control of the decks that run the logic through d_cosim (ngspice sets it there): with
+* the default of 7 the pedestal deck read cells up to 3 mV off and a sigma of 1.04 mV instead of
+* 0.23 mV at tt without mismatch (docs/failures.md)
+.options klu trtol=1
 
 * supplies and references (1.10 V through 50 ohm each)
 vdd vdd 0 {vdd}

@@ -5,7 +5,8 @@
 * the logic's bits, the shaper and the run's length (measure/stimulus.py, droop)
 .include $ROOT/build/stim/droop.inc
 .include $ROOT/benches/cells_bench.inc
-.options klu
+* KLU, and the step control of the decks that run the logic through d_cosim (trtol=1, benches/core_bench.inc)
+.options klu trtol=1
 
 .control
 save time clk shaper wbus vout a_rsel0 a_rsel1 a_rsel2 a_wsel0 a_wsel1 a_wsel2 a_ro_rst vdd vddl

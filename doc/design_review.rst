@@ -3,7 +3,8 @@ Design review
 
 The review of the plan gave findings F1 to F8 and cases R1 to R6. The first channel on
 transistors gave R7 to R11, the drawn array R12, and the model, the logic's bench and flow and
-the datasheet R13 to R16. Each row gives the failing case, its severity, the fix (or why there
+the datasheet R13 to R16. The review of those landings gave R17 to R24 and H1; R18, R20 and R22
+are not taken up in this tree yet (signoff/pending and docs/failures.md say where they stand). Each row gives the failing case, its severity, the fix (or why there
 is none), the test or run that covers it, and its status in this tree. "Logic unit bench" is
 ``tb/sca_ctrl_tb.sv`` (``make ctrl-unit``, row ``ctrl_unit_failures``); "channel bench" is
 ``benches/channel.sp`` with ``measure/channel.py``.
@@ -207,15 +208,12 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        readout's 20× tail. With sca_bias in the noise bench, ff reads 208.7 µV against 200
        (noise at ff and tt on a working copy of 023e74f).
      - high
-     - Not in this tree yet. A change that holds every block row at the five corners: the bias
-       core at 4 µm length (M1, M5 to M7 and M9 at 4/4 µm, M2 16/4, M3 and M4 8/4), and in the
-       readout Cc 4.0 pF, a 24× tail, a 43.2 µm mirror and Rz 1.3 µm; the noise is then 144.5 to
-       198.1 µV with sca_bias in the bench. It slows the readout by about 15 %, so it must pass
-       the channel decks first. An RC filter on the readout's tail gate met the noise but broke
-       readout_wake and rail_start_read (docs/failures.md).
-     - The noise, loop, bias, sleep, rail-start, phase-generator and write-pulse benches of that
-       change at every corner (signoff sim on the working copy).
-     - Open, in signoff/pending (bias_in_benches).
+     - The bias core at 4 µm length (M1, M5 to M7 and M9 at 4/4 µm, M2 16/4, M3 and M4 8/4),
+       and in the readout Cc 4.0 pF, a 24× tail, a 43.2 µm mirror and Rz 1.3 µm, in every deck
+       (R19). An RC filter on the readout's tail gate met the noise but broke readout_wake and
+       rail_start_read (docs/failures.md).
+     - noise, buffer_loop and readout_loop with sca_bias, at every corner.
+     - Done (R19).
    * - R15
      - The RUN power row is taken in decks that run sca_ctrl as RTL, so the logic's own power
        is not in it. The flow's power report without simulated activity gives 0.87 mW at the
@@ -233,3 +231,81 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        cycle instead of all of them, for less power too (R15).
      - flow/run.sh (cells and area in its log).
      - Open.
+   * - R17
+     - The settling figure compared two cells that were both settling: the step cell had last
+       held 0.91 V and was written at 1.6 V, its reference had last held 0.71 V.
+     - medium
+     - The channel deck's steps go into cells that held the other end of the span on their
+       previous pass, found from the logic simulated alone (which cell takes each sample), so
+       the cell itself changes by 1.0 V; the reference cell is rewritten at its own old level
+       after a one-cycle excursion. The bench prints both cells' old and new values
+       (settle_up_cell_old_v and the like) and fails if a planned change is not there within
+       0.05 V.
+     - settling at every corner (channel).
+     - Met: 0.065 mV at tt and 0.079 mV at ss (signoff sim of channel by hand on the tree of
+       8d538c3, before the R19 readout); every corner in CI's run.
+   * - R19
+     - The noise, buffer_loop and readout_loop benches biased the amplifiers with ideal 10 µA
+       sinks; with sca_bias, ff read 208.7 µV against 200.
+     - high
+     - sca_bias in those three benches, as in the channel; the bias core at 4 µm length and the
+       readout at Cc 4.0 pF with a 24× tail, 43.2 µm mirror and Rz 1.3 µm in every deck
+       (R14).
+     - noise, buffer_stability, readout_stability at every corner.
+     - Met: noise 169.75, 144.49, 198.15, 154.50 and 184.28 µV at tt, ss, ff, sf, fs; buffer
+       phase margin 63.3° to 74.0°, readout 70.7° to 77.1° (signoff sim of the three benches at
+       five corners, merge 54142f6). The stretch noise row (150 µV) is met at ss only.
+   * - R21
+     - Droop with every switch terminal at 1.1 V read 0.40 to 0.46 mV per µs, 300 times the
+       cell's leakage, and the worst case (held at one end of the span, the bus at the other,
+       85 °C) was not run.
+     - high
+     - Found: a read-order effect. A read leaves a released cell's floating plates 0.2 to 0.25 V
+       low in common mode; when it rejoins the bus its bottom plate jumps back to vref and moves
+       its neighbour's sample through the drawn array's 1.36 fF between bottom plates. With those
+       capacitances taken out of the extraction the old deck read 0.019 mV (docs/failures.md).
+       The droop deck is now a few-cell bench (benches/droop.sp on benches/cells_bench.inc):
+       cell 0 held at 0.6 V and at 1.6 V while the bus writes the other end, read after a short
+       hold and 1 µs later with the same history, between the array's dummy and a cell rewritten
+       every cycle. The coupling itself stays in the array, where it bears on the pedestal spread
+       (R22).
+     - droop at every corner, 85 °C.
+     - Met: 0.010 to 0.032 mV per µs in CI's run of a3f450f (trtol 7); 0.0125 mV per µs at tt
+       with trtol=1 (signoff sim of droop by hand on a3f450f).
+   * - R23
+     - The bias start-up bench loaded each output with one 8/1 µm diode.
+     - medium
+     - benches/bias_start.sp: sca_buffer, sca_readout and sca_skew on the bias outputs, pdh from
+       the phase generator, from a supply ramp and from power-down (SLEEP 0.9 µs, release at
+       1.4 µs), each line judged on its mean over each clock cycle.
+     - bias_startup and bias_in_sleep at every corner.
+     - Met: 0.178 µs at tt, 0.176 µs at ss, 0.046 µA in SLEEP at tt (signoff sim of bias_start
+       by hand on b1dc5ef).
+   * - R24
+     - CI took 7,117 s of its 7,200 s, 839 CPU minutes of ngspice, 95 % in channel-level decks.
+     - high
+     - KLU in every transient but the noise deck (the wake deck 672 s against 896 s at tt, the
+       same figures); droop on a few-cell bench (377 s a corner at tt against 1,875 s); the
+       pedestal deck on the logic's own outputs replayed from the logic simulated alone, starting
+       awake just before its first sample (605 s at tt); the model's parameters from a few-cell
+       deck, the model's channel deck holding only the five comparison levels; the phase
+       generator's bench with three cell controls and the others' gates lumped (462 s against
+       1,356 s over the five corners, every figure within 2 % of its margin). The leaner cell
+       control, the largest lever, is not in this tree (docs/failures.md).
+     - .ci/run's CPU and wall lines.
+     - Not met: CI's run of a3f450f took 6,975 s and 709 CPU minutes of ngspice against 3,600 s
+       and 400; see the README's CPU section for the run after these changes.
+   * - H1
+     - A shaper pulse's leading edge (30 to 61 mV/ns) read 8 to 18 mV low with the channel
+       bench's aperture fit (0.084 ns, from 2 and 4 mV/ns ramps); the channel bench read no
+       steep edge.
+     - high
+     - The channel deck now reads three pulses' leading edges at 34 to 98 mV/ns and the 1.0 V
+       pulse's peak, and fits the aperture delay on reads of at least 30 mV/ns (0.376 ns at tt).
+       The aperture does depend on slope (make aperture, signoff/records/records.toml: on
+       rising edges 0.30 ns at 10 mV/ns and 0.41 ns at 100 mV/ns at tt, a rise of 0.28 ns at ss): the
+       buffer's tail node follows vin and the tail source's gate-drain capacitance moves ib by
+       about ±27 mV on a fast edge. Three mends were tried and none kept (docs/failures.md).
+     - function and function_tt (channel), the aperture bench in the records.
+     - Open: function missed at ss, 6.80 mV against 5 (CI's run of a3f450f), in
+       signoff/pending; met at the other four corners.

@@ -1,21 +1,22 @@
-"""The channel's real-number model: its parameters from the channel at one corner, and its
+"""The channel's real-number model: its parameters from a few-cell bench at one corner, and its
 agreement with the transistor channel.
 
-    python3 -m measure.model params      parameters from the path and noise decks (model_blocks)
-    python3 -m measure.model agreement   parameters from the model's deck and the noise deck, and
-                                         the model against the channel (model)
+    python3 -m measure.model params      parameters from the few-cell and noise decks (model_blocks)
+    python3 -m measure.model agreement   the same parameters, and the model against the channel's
+                                         comparison deck (model)
     python3 -m measure.model release RUN_ROOT "the run"
                                          copies a run's parameters into model/params, the
                                          released set that model_blocks holds the circuit to
 
 Both run as signoff command benches, which give the corner's header and cells and a run folder.
-The model's deck (model.inc) is the whole channel with its logic: its first four triggers give the
-parameters, and the five after them are compared with the model. The path deck (model_path.inc)
-is the same stimulus stopped after those four triggers. Three DC levels give the gain, curvature
-and pedestal, a 10 mV/ns ramp the aperture delay, a held cell the droop, and a read's first
-nanoseconds the readout's time constant. The noise is
-benches/noise.sp's estimate. The model's parameters are read values, so every figure of the path
-deck includes the buffer, the write, the hold and the flip-around read together.
+The parameters come from the write and read path of three cells under their own controls
+(benches/model_cells.sp on benches/cells_bench.inc: the buffer, the phase generator, the cells'
+controls, the drawn array and the readout, biased by sca_bias): four DC levels between the
+comparison's give the gain, curvature and pedestal, a 10 mV/ns ramp in each cell the aperture
+delay, a held cell the droop, and a read's first nanoseconds the readout's time constant. The
+noise is benches/noise.sp's estimate. The comparison deck (model.inc) is the whole channel with
+its logic at the five comparison levels, three reads each. Every parameter is a read value, so
+each includes the buffer, the write, the hold and the flip-around read together.
 """
 import json
 import os
@@ -78,7 +79,9 @@ def simulate(decks, run_dir):
         code = process.wait()
         log.close()
         output = (folder / "run.log").read_text(errors="replace")
-        bad = [word for word in ("Error:", "error:", "Timestep too small", "singular matrix") if word in output]
+        bad = [word for word in ("Error:", "error:", "Timestep too small") if word in output]
+        if unresolved_singular(output):
+            bad.append("singular matrix")
         if code != 0 or "Total analysis time" not in output:
             failure = f"{name}: ngspice failed (exit {code}), see {folder / 'run.log'}"
         elif bad:
@@ -93,11 +96,23 @@ def simulate(decks, run_dir):
     return folders
 
 
+def unresolved_singular(log):
+    """A singular matrix that ngspice did not get past: any such warning but one on which gmin
+    stepping then found the operating point (the few-cell deck's first Newton step at the
+    operating point meets one on a write switch's internal node, and gmin stepping converges)."""
+    lines = log.splitlines()
+    for k, line in enumerate(lines):
+        if "singular matrix" in line:
+            if not any("gmin stepping completed" in later for later in lines[k + 1:k + 5]):
+                return True
+    return False
+
+
 def path_params(w, plan):
-    """Parameters from the path deck's waves (time, vout and the plates of a held cell). Each
+    """Parameters from the few-cell deck's waves (time, vout and the plates of a held cell). Each
     read at a DC level, less the droop over its own hold, is fitted by least squares as
         read - v_mid = pedestal + gain x + curvature x^2
-    with x the written level less v_mid; the ramp's reads then give the aperture delay. The
+    with x the written level less v_mid; the ramps' reads then give the aperture delay. The
     model's slot terms stay zero. Fitted exactly through each slot's three reads, they took up
     the pedestals of the cells those reads happened to use, and the model's transfer then bowed
     by 2 mV where the channel's bows by 0.6 mV (docs/failures.md)."""
@@ -118,7 +133,7 @@ def path_params(w, plan):
     x = np.array([reads[k]["level"] - mid for k in fitted])
     rows = np.column_stack([np.ones_like(x), x, x * x])
     if np.linalg.matrix_rank(rows) < rows.shape[1]:
-        raise MeasureError("the path deck's reads do not determine the model's parameters")
+        raise MeasureError("the deck's reads do not determine the model's parameters")
     solution = np.linalg.lstsq(rows, y[fitted], rcond=None)[0]
     pedestal, gain, curvature = solution
     residual = float(np.max(np.abs(rows @ solution - y[fitted])))
@@ -129,11 +144,11 @@ def path_params(w, plan):
         if r["level"] == "ramp":
             level = solve_level(y[k] - pedestal, gain, curvature)
             delays.append((r["ramp_ns"] * plan["ramp"]["v_per_ns"] - level) / plan["ramp"]["v_per_ns"])
-    if len(delays) != 3:
-        raise MeasureError("the path deck has no ramp trigger")
+    if not delays:
+        raise MeasureError("the deck has no ramp read")
 
-    # readout time constant: from the release of a read at the top of the span to 5 % of its step
-    top = next(k for k, r in enumerate(reads) if r["level"] == max(LEVELS))
+    # readout time constant: from the release of the read at the highest level to 5 % of its step
+    top = max(fitted, key=lambda k: reads[k]["level"])
     release = reads[top]["release_ns"] * 1e-9
     start = at(t, vout, release)[0]
     final = value[top]
@@ -197,14 +212,15 @@ def read_params(path):
 
 def parameters(run_dir, compare):
     """The model's parameters at the corner; with `compare`, the comparison deck runs beside the
-    path and noise decks, and its folder is returned too."""
+    few-cell and noise decks, and its folder is returned too."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    plan = json.loads((STIM / "model_path.json").read_text())
-    deck = "model_channel" if compare else "model_path"
-    decks = [(deck, compose(ROOT / "benches" / f"{deck}.sp", header, netlist)),
+    plan = json.loads((STIM / "model_cells.json").read_text())
+    decks = [("model_cells", compose(ROOT / "benches" / "model_cells.sp", header, netlist)),
              ("noise", compose(ROOT / "benches" / "noise.sp", header, netlist, sca_cell()))]
+    if compare:
+        decks.insert(0, ("model_channel", compose(ROOT / "benches" / "model_channel.sp", header, netlist)))
     folders = simulate(decks, run_dir)
-    params = path_params(load_core(folders[deck] / f"{deck}.raw"), plan)
+    params = path_params(load_core(folders["model_cells"] / "model_cells.raw"), plan)
     params["noise_uv"] = noise_uv(folders["noise"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
     write_params(params, Path(run_dir) / "model_params.txt", f"corner {corner}")
@@ -212,7 +228,7 @@ def parameters(run_dir, compare):
 
 
 def load_core(raw_path):
-    """Waves of a deck by the last part of each name (xchan.xcore.xarr.t1 as t1)."""
+    """Waves of a deck by the last part of each name (xarr.t1 as t1)."""
     waves = load(raw_path)
     return {name.split(".")[-1]: values for name, values in waves.items()}
 

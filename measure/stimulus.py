@@ -697,78 +697,101 @@ def held_levels(triggers, latency, levels, mid, stop, ramp=None):
 # the logic's clock-to-output in the channel decks (d_cosim delay)
 LOGIC_DELAY = 0.3
 MODEL_LATENCY = 4
-# The model's deck: four triggers for its parameters (the mid level, each end of the span, and a
-# ramp for the aperture), then one for each comparison level, all spaced as the readout allows.
-# The parameters' part is also a deck of its own, the same stimulus stopped after its reads.
-PATH_TRIGGERS = (30, 43, 56, 69)
-PATH_LEVELS = (1.1, 1.6, 0.6, "ramp")
-PATH_RAMP = 0.01           # V/ns through the mid level, for the aperture delay
-COMPARE_TRIGGERS = tuple(PATH_TRIGGERS[-1] + 13 * (j + 1) for j in range(len(MODEL_LEVELS)))
+# The model's comparison deck: one trigger for each comparison level, spaced as the readout
+# allows, the first as early as the bench's wake-up count lets the logic take it.
+COMPARE_TRIGGERS = tuple(30 + 13 * j for j in range(len(MODEL_LEVELS)))
 PATH_CASE = Path(__file__).parent.parent / "tests" / "cases" / "model_params_tt.txt"
 
 
 def model_stimulus():
-    """vin and the logic inputs of the model's deck, to its last read."""
-    triggers = PATH_TRIGGERS + COMPARE_TRIGGERS
+    """vin and the logic inputs of the model's comparison deck, to its last read."""
+    triggers = COMPARE_TRIGGERS
     stop = last_read(triggers[-1])
-    vin = held_levels(triggers, MODEL_LATENCY, PATH_LEVELS + MODEL_LEVELS, MODEL_LEVELS[2], stop, PATH_RAMP)
+    vin = held_levels(triggers, MODEL_LATENCY, MODEL_LEVELS, MODEL_LEVELS[2], stop)
     return vin, bench_controls(triggers, stop), stop
 
 
 def model():
-    """The model's deck whole: the parameters' four triggers, then the five comparison levels,
-    each read three times, as early as the bench's wake-up count and the readout allow."""
+    """The model's comparison deck: the five comparison levels, each read three times, as early
+    as the bench's wake-up count and the readout allow."""
     latency = MODEL_LATENCY
     vin, controls, stop = model_stimulus()
-    triggers = PATH_TRIGGERS + COMPARE_TRIGGERS
+    triggers = COMPARE_TRIGGERS
     plan = {
         "bench": "model", "period_ns": PERIOD, "latency": latency, "stop_ns": stop,
         "triggers": [{"cycle": t, "time_ns": rise(t), "kind": "level"} for t in triggers],
-        "compared": 3 * len(PATH_TRIGGERS),
+        "compared": 0,
         "levels": [level for level in MODEL_LEVELS for _ in range(3)],
         "samples": [t - latency - 1 + k for t in triggers for k in range(3)], "n_ready": N_READY_BENCH,
     }
     return vin, controls, plan
 
 
-def model_path(replay):
-    """The model deck's first four triggers, for the model's parameters: three reads each at the
-    mid level, at 1.6 V, at 0.6 V, and on a 10 mV/ns ramp through the mid level. The logic
-    simulated alone in `replay` (at the decks' wake-up count) says which cell each read takes,
-    when it is read, and when the readout leaves reset before it."""
-    latency = MODEL_LATENCY
-    mid = MODEL_LEVELS[2]
-    vin, controls, _ = model_stimulus()
-    stop = last_read(PATH_TRIGGERS[-1])
-    plan = {"bench": "model_path", "period_ns": PERIOD, "stop_ns": stop, "mid": mid, "latency": latency,
-            "ramp": {"v_per_ns": PATH_RAMP}, "reads": []}
+# The model's parameters come from the write and read path of a few-cell bench (cells 0 to 2
+# under their own controls, benches/model_cells.sp on benches/cells_bench.inc), at levels
+# between the comparison's: one sample every four edges, cells 0 to 2 in turn, each read in the
+# first slot the logic could give it. The first round takes the ramps, for the aperture delay,
+# while the cells' neighbours have not yet been read (a read cell rejoins the bus some 0.2 V
+# from the reference and moves its neighbours' samples by 1.4 mV a volt: 0.03 ns on a 10 mV/ns
+# ramp); then each cell takes each DC level once, in an order that gives every cell different
+# neighbours' levels.
+PARAM_FIRST = 3            # the first sample's edge
+PARAM_RAMP = 0.01          # V/ns through the mid level, for the aperture delay
+PARAM_RAMP_LEAD = 30.0     # ns of ramp before the sampling edge, so the buffer's lag is steady
+PARAM_LEVELS = (0.725, 0.975, 1.225, 1.475)
+PARAM_SAMPLES = ("ramp", "ramp", "ramp",
+                 0.725, 0.975, 1.225,
+                 1.475, 0.725, 0.975,
+                 1.225, 1.475, 0.725,
+                 0.975, 1.225, 1.475,
+                 0.975)
+# The last sample is held PARAM_HOLD cycles longer before its read, with no read open, no write
+# and the bus still: its plates give the droop, from 3 ns after the first rising edge that
+# follows the read before it (at that edge the held plates still step by 0.16 mV at tt, the end
+# of that read) to just before its own read. Earlier holds see the bus and the neighbours move
+# and the readout move floating plates, some mV per us that is no leakage.
+PARAM_HOLD = 8
 
-    # the logic's reads, and the times at which ro_rst falls
-    ro_rst, releases = 1, []
-    for word in replay_lines(replay, vin, controls, plan, "sel"):
-        if "x" not in word[4]:
-            if ro_rst == 1 and int(word[4]) == 0:
-                releases.append(float(word[1]) + LOGIC_DELAY)
-            ro_rst = int(word[4])
-    reads = [(float(w[1]), int(w[2]), int(w[3])) for w in replay_lines(replay, vin, controls, plan, "read")
-             if float(w[1]) < stop]
-    if len(reads) != 3 * len(PATH_TRIGGERS):
-        raise ValueError(f"the logic read {len(reads)} samples for {len(PATH_TRIGGERS)} triggers")
 
-    for k, (when, cell, index) in enumerate(reads):
-        trigger = PATH_TRIGGERS[k // 3]
-        sample = trigger - latency - 1 + index
-        plan["reads"].append({"cell": cell, "slot": index, "level": PATH_LEVELS[k // 3],
-                              "ramp_ns": rise(sample) - rise(trigger - latency),
-                              "sampled_ns": rise(sample), "read_ns": when + LOGIC_DELAY,
-                              "release_ns": max(r for r in releases if r < when)})
-    # droop: the plates of the first trigger's first cell, from the end of its write to just
-    # before the first read. Once reads go on, the readout moves a held cell's floating plates
-    # through the read switches, so later instants say nothing about its charge.
-    held = plan["reads"][0]
-    plan["hold_probe"] = {"cell": held["cell"], "ns": [held["sampled_ns"] + PERIOD - 1.0,
-                                                       held["release_ns"] - PERIOD / 2 - 1.5]}
-    return vin, controls, plan
+def model_cells():
+    """The few-cell deck of the model's parameters: a ramp in each cell, then each DC level of
+    PARAM_LEVELS in each cell, and one more sample held longer for the droop. A DC level is on
+    the bus from 4 ns after the edge two before its sample to 4 ns after its sample, as the
+    channel's held levels are; a ramp crosses the mid level at its sampling edge (ramp_ns 0).
+    The droop probe is the last sample's hold, from just after the read before it has ended to
+    just before its own read."""
+    schedule = CellSchedule(PARAM_FIRST, PARAM_FIRST + 4 * len(PARAM_SAMPLES))
+    # vin starts at the bottom of the span and reaches the mid level 60 ns before the first ramp's
+    # sampling edge
+    vin = Wave(BASE)
+    reads = []
+    for j, level in enumerate(PARAM_SAMPLES):
+        edge, cell = PARAM_FIRST + 4 * j, CELLS[j % 3]
+        slot = edge + 5 + (PARAM_HOLD if j == len(PARAM_SAMPLES) - 1 else 0)
+        schedule.write(cell, edge)
+        schedule.read(cell, slot, edge)
+        t_n = rise(edge)
+        if level == "ramp":
+            start = MID - PARAM_RAMP * PARAM_RAMP_LEAD
+            vin.to(t_n - 60.0, MID)
+            vin.to(t_n - 50.0, start)
+            vin.to(t_n - PARAM_RAMP_LEAD, start)
+            vin.to(t_n + RAMP_TAIL, MID + PARAM_RAMP * RAMP_TAIL)
+            vin.to(t_n + 10.0, vin.level)
+            vin.to(t_n + 30.0, MID)
+        else:
+            vin.step(rise(edge - 2) + 4.0, level)
+            vin.step(t_n + 4.0, MID)
+        release = fall(slot + 1) + LOGIC_DELAY + LOGIC_EDGE / 2
+        reads.append(read_entry(cell, edge, slot, level=level, ramp_ns=0.0, release_ns=release))
+    stop = reads[-1]["read_ns"] + 5.0
+    vin.to(stop, vin.level)
+    held, before = reads[-1], reads[-2]
+    plan = {"bench": "model_cells", "period_ns": PERIOD, "clk0_ns": CLK0, "stop_ns": stop, "mid": MID,
+            "ramp": {"v_per_ns": PARAM_RAMP}, "reads": reads,
+            "hold_probe": {"cell": held["cell"], "ns": [rise(before["slot"] + 5) + 3.0,
+                                                        held["release_ns"] - PERIOD / 2 - 1.5]}}
+    return vin, schedule.controls(stop), plan
 
 
 def events(vin, controls, plan):
@@ -790,7 +813,7 @@ def events(vin, controls, plan):
 BENCHES = {"channel": channel, "wake": wake, "model": model}
 # the benches whose logic bits come from the bench: the few-cell benches (benches/cells_bench.inc)
 # and the pedestal deck (benches/core_bench.inc)
-CELL_BENCHES = {"droop": droop, "aperture": aperture, "pedestal": pedestal}
+CELL_BENCHES = {"droop": droop, "aperture": aperture, "pedestal": pedestal, "model_cells": model_cells}
 
 
 def main(argv):
@@ -800,7 +823,6 @@ def main(argv):
     for name, make in CELL_BENCHES.items():
         write_cells(name, *make(), out)
     (Path(out) / "model_events.txt").write_text(events(*model()))
-    write("model_path", *model_path(argv[2]), out)
 
 
 if __name__ == "__main__":

@@ -107,3 +107,32 @@ def test_failed_deck_fails(tmp_path):
     with pytest.raises(MeasureError):
         model.simulate([("good", good), ("bad", bad)], tmp_path)
     assert sorted(model.simulate([("good", good)], tmp_path / "again")) == ["good"]
+
+
+def test_few_cell_plan():
+    """The few-cell deck of the parameters: ramps first, then every DC level once in each of
+    cells 0 to 2, none of them a comparison level, and last a longer hold whose droop probe
+    opens after every other read has closed and closes before its own read opens."""
+    from measure import stimulus
+    _, controls, the_plan = stimulus.model_cells()
+    reads = the_plan["reads"]
+    assert [r["level"] for r in reads[:3]] == ["ramp"] * 3
+    for cell in (0, 1, 2):
+        levels = sorted(r["level"] for r in reads[3:-1] if r["cell"] == cell)
+        assert levels == sorted(stimulus.PARAM_LEVELS)
+    assert reads[-1]["level"] in stimulus.PARAM_LEVELS
+    assert not set(stimulus.PARAM_LEVELS) & set(stimulus.MODEL_LEVELS)
+    start, end = the_plan["hold_probe"]["ns"]
+    assert the_plan["hold_probe"]["cell"] == reads[-1]["cell"]
+    assert max(r["rsel_ns"][1] for r in reads[:-1]) < start < end < reads[-1]["rsel_ns"][0]
+    assert end - start > 150.0
+    assert {"a_wsel0", "a_rsel2", "a_ro_rst"} <= set(controls)
+
+
+def test_singular_matrix():
+    """A singular matrix fails a run unless gmin stepping then found the operating point."""
+    resolved = "Warning: singular matrix:  check node n.x1\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert not model.unresolved_singular(resolved)
+    assert model.unresolved_singular("Warning: singular matrix:  check node n.x1\n\nNote: Starting dynamic gmin stepping\n")
+    assert model.unresolved_singular("doAnalyses: TRAN: singular matrix at 3.2e-07\n")
+    assert not model.unresolved_singular("Total analysis time (seconds) = 1.0\n")

@@ -195,8 +195,11 @@ The real-number model (`model/turnstile_model.sv`) is sca_ctrl itself with the a
 as equations: a written cell keeps vin at the rising edge less the aperture delay and droops
 while it is held, and a read gives v_mid + pedestal + gain·x + curvature·x² plus noise, with x
 the held value less v_mid, reached with the readout's time constant. Its parameters at each
-corner come from the whole channel at three DC levels and on a ramp, and from the noise bench
-(`measure/model.py`). These are the sets released in `model/params`, from `signoff sim
+corner come from a few-cell deck (cells 0 to 2 under their own controls, with the buffer, phase
+generator, bias, drawn array and readout; four DC levels between the comparison's and a ramp in
+each cell) and from the noise bench (`measure/model.py`). The table below is of the sets from
+the channel's own path deck, which that deck replaced; docs/failures.md gives the new sets'
+first figures. These are the sets released in `model/params`, from `signoff sim
 signoff/turnstile.toml model` at commit efbda4e:
 
 | corner | gain | curvature (1/V) | pedestal (mV) | t_ap (ns) | droop (mV/µs) | τ read (ns) | noise (µV) | agreement (mV) |

@@ -235,6 +235,21 @@ spice/sca_array.spice).
   its decks side by side (68371e0), about 10 minutes sooner by estimate; not yet seen in a whole
   run. Still open: the whole sign-off is about 740 CPU minutes.
 
+- **The pedestal deck on replayed logic bits read cells up to 3 mV off.** The deck that drives
+  the analog part with the logic's own outputs, replayed from the logic simulated alone
+  (benches/core_bench.inc, commit a3f450f), has no XSPICE device, so ngspice kept its default
+  trtol of 7, where every d_cosim deck runs at 1. Without mismatch at tt it gave a sigma of
+  1.035 mV and a spread of 3.40 mV, four reads +1.8 to +1.9 mV above the rest and cell 1 read
+  twice 3.3 mV apart (296 s of analysis), and in CI one sf sample stopped on "timestep too
+  small" at 329 ns. Fix: trtol=1 in core_bench.inc and in the few-cell decks, as the d_cosim
+  decks have it: 0.226 mV sigma, 0.627 mV spread, 605 s (`signoff sim ... pedestal --corner tt
+  --samples 0`, by hand on a3f450f without and with it). The path deck of the model's attempt 6
+  below was such a deck too, which may be why its pedestal was 3.3 to 3.8 mV off the channel's.
+- **The 1.1 µs of SLEEP in the wake deck cannot be shortened.** The deck starts in SLEEP from its
+  operating point, yet 0.13 to 0.23 µs in it the SLEEP current is still 2.89 µA against
+  1.07 µA after 1 µs, and the SLEEP part costs little: the deck with 10 SLEEP cycles took 603 s
+  against 672 s (wake at tt, by hand on a3f450f). It stays at 46 cycles.
+
 ## sca_ctrl through the OpenROAD flow
 
 - **The logic is about 22,000 µm² of cells, against an aim of a few thousand.** Synthesis alone
@@ -327,6 +342,26 @@ to 1.6 V, three reads a trigger), read by read. The figures of attempts 1 to 5 a
   needs seven DC triggers, a path deck of about 3.4 µs instead of 2.1 µs and about 60 more CPU
   minutes in CI, unless the path and comparison decks become one deck. model_agreement stays
   in `signoff/pending` with the figures of attempt 8.
+- Attempt 9: the parameters from a few-cell deck (benches/model_cells.sp: cells 0 to 2 under
+  their own controls, the buffer, phase generator, bias, drawn array and readout, trtol=1), a
+  10 mV/ns ramp and then 0.725, 0.975, 1.225 and 1.475 V in each cell, none a comparison
+  level; the comparison deck holds only the five comparison levels (2.37 µs instead of
+  3.67 µs, 801 s at tt). At tt: pedestal 0.21 mV, gain 0.99948, curvature 0.0012 /V, t_ap
+  0.25 ns, fit residual 0.67 mV over the thirteen DC reads (three cells), agreement 0.95 mV,
+  its largest errors cells 8 and 6 at 0.6 V (+0.95 and +0.81 mV) and cell 14 at 1.6 V
+  (−0.60 mV) (`signoff sim ... model --corner tt` on the working tree, parameters recomputed
+  by hand from the same run with the droop probe below). The other corners are in the README's
+  results.
+- **The few-cell deck's operating point meets a singular matrix** on a write switch's internal
+  node in its first Newton step; ngspice's gmin stepping then converges, and the run goes on. The
+  droop deck, on the same bench, does not meet it. measure/model.py, which failed a run on any
+  "singular matrix", now passes one only where "gmin stepping completed" follows it.
+- **The few-cell deck's first droop probe read −2.9 and then −0.75 mV per µs.** A probe during
+  the first hold sees the bus ramp for the next cells and the neighbours written; a probe after
+  the last read still caught a 0.16 mV step of the held plates at the first clock edge after that
+  read ended. From 3 ns after that edge to just before the cell's own read (196 ns with nothing
+  moving) it reads −0.0005 mV per µs at tt. The old path deck's −0.13 to −0.42 mV per µs were the
+  same kind of figure.
 
 ## The noise bench with the channel's own bias
 
@@ -400,3 +435,10 @@ readout has Cc 4.0 pF, a 24× tail, a 43.2 µm mirror and Rz 1.3 µm; noise then
   only, −0.3 mV at ss). Tried: 1 pF from ib to pgate (ramps flat, but buffer_stability 55.8° at
   ff and buffer_wake 0.559 µs at ss); a 4× buffered bias mirror for the tail (the error only
   halved, for 80 µA more); a class-A pull-up (the error reversed, +5.8 mV). None was kept.
+- **So the channel misses function at ss.** With the channel deck reading leading edges of 34 to
+  98 mV/ns, CI's run of a3f450f read function at 6.80 mV at ss against 5 (the other corners
+  within 5); the channel deck at ss by hand on the tree of 8d538c3 (5.27 mV, before the R19
+  readout) read its edge reads +4.1, +3.6 and −3.8 mV off and falling reads down to −5.3 mV
+  after the fitted aperture delay. The row stays in
+  signoff/pending until the buffer's tail is mended without losing buffer_stability at ff or
+  buffer_wake at ss.
