@@ -192,15 +192,17 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        up to 3.5 mV at ss and ff, and a read of the channel also moves by a few tenths of a mV
        with its cell.
      - high
-     - The path deck is the whole channel with its logic on the comparison deck's bench (three
-       DC levels and a ramp, three reads each), fitted with one pedestal, gain and curvature.
-       Eight attempts are in docs/failures.md.
+     - The parameters now come from a few-cell deck with trtol=1 (cells 0 to 2 under their own
+       controls with the buffer, phase generator, bias, drawn array and readout) at levels
+       between the comparison's, fitted with one pedestal, gain and curvature; the comparison
+       stays on the channel with its logic. Nine attempts are in docs/failures.md.
      - model at every corner (model_agreement); model_blocks at tt holds the released set in
        model/params to the circuit (model_released). Planted fault readout_dummy_on_phx (the
-       readout's reset dummy on the wrong phase) moves the pedestal to 17.7 mV and fails
-       model_released by 17.1 mV (signoff sim of model_blocks on a patched copy of f7e6d9b).
-     - Met at four corners, 0.74 to 0.94 mV; missed at ss, 1.18 mV against 1 (signoff sim of
-       model at efbda4e); in signoff/pending. A pedestal for each cell is the next step.
+       readout's reset dummy on the wrong phase) moves the pedestal to 17.3 mV and fails
+       model_released by 17.1 mV (signoff sim of model_blocks at tt on a patched copy of
+       3fbe2a3).
+     - 0.95 mV at tt (attempt 9, by hand); every corner in the README's results; in
+       signoff/pending while any corner misses. A pedestal for each cell is the next step.
    * - R14
      - The noise bench biases the buffer and readout with ideal 10 µA sinks in place of
        sca_bias, which the specification does not allow, and so do the two loop benches. sca_bias

@@ -196,25 +196,24 @@ as equations: a written cell keeps vin at the rising edge less the aperture dela
 while it is held, and a read gives v_mid + pedestal + gain·x + curvature·x² plus noise, with x
 the held value less v_mid, reached with the readout's time constant. Its parameters at each
 corner come from a few-cell deck (cells 0 to 2 under their own controls, with the buffer, phase
-generator, bias, drawn array and readout; four DC levels between the comparison's and a ramp in
-each cell) and from the noise bench (`measure/model.py`). The table below is of the sets from
-the channel's own path deck, which that deck replaced; docs/failures.md gives the new sets'
-first figures. These are the sets released in `model/params`, from `signoff sim
-signoff/turnstile.toml model` at commit efbda4e:
+generator, bias, drawn array and readout; a 10 mV/ns ramp and four DC levels between the
+comparison's in each cell, and one longer hold for the droop) and from the noise bench
+(`measure/model.py`). These are the sets released in `model/params`, from `signoff sim
+signoff/turnstile.toml model_blocks` at the five corners on the tree of 3fbe2a3:
 
-| corner | gain | curvature (1/V) | pedestal (mV) | t_ap (ns) | droop (mV/µs) | τ read (ns) | noise (µV) | agreement (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.99994 | -0.00018 | 0.63 | 0.30 | -0.31 | 5.93 | 174.8 | 0.74 |
-| ss | 0.99866 | 0.00061 | 1.52 | 0.18 | -0.42 | 8.13 | 153.8 | 1.18 |
-| ff | 1.00042 | -0.00117 | -1.24 | 0.22 | -0.13 | 4.41 | 198.7 | 0.94 |
-| sf | 1.00005 | -0.00044 | -0.84 | -0.04 | -0.33 | 6.23 | 160.9 | 0.87 |
-| fs | 0.99984 | 0.00008 | 1.34 | 0.40 | -0.30 | 5.74 | 188.2 | 0.84 |
+| corner | gain | curvature (1/V) | pedestal (mV) | t_ap (ns) | droop (mV/µs) | τ read (ns) | noise (µV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.99948 | 0.00122 | 0.21 | 0.25 | -0.0005 | 6.48 | 169.7 |
+| ss | 0.99988 | -0.00434 | 1.49 | 0.19 | -0.0125 | 8.14 | 144.5 |
+| ff | 1.00028 | -0.00070 | -1.52 | 0.20 | 0.0181 | 4.90 | 198.2 |
+| sf | 1.00002 | -0.00100 | -1.11 | -0.05 | -0.0055 | 6.56 | 154.5 |
+| fs | 0.99969 | 0.00063 | 1.06 | 0.39 | 0.0051 | 6.22 | 184.3 |
 
 The agreement is the largest difference over the 15 reads of the transistor channel at 0.6,
-0.85, 1.1, 1.35 and 1.6 V (row model_agreement, at most 1 mV). It is missed at ss, so the row is
-open in `signoff/pending`. The channel's cells read a few tenths of a mV apart, without
-mismatch, and the released sets carry one pedestal for all cells. The model supports a pedestal
-for each cell, which a longer path deck would give.
+0.85, 1.1, 1.35 and 1.6 V (row model_agreement, at most 1 mV), in the results table at every
+corner; while a corner misses, the row is open in `signoff/pending`. The channel's cells read a
+few tenths of a mV apart, without mismatch, and the released sets carry one pedestal for all
+cells, taken from three cells. The model supports a pedestal for each cell.
 
 The logic's own bench (`tb/turnstile_model_tb.sv`, `make logic-bench`) runs sca_ctrl inside the
 model in Icarus and checks it against a reference of its own: the write pointer skipping held
