@@ -6,8 +6,9 @@
 .include $ROOT/build/stim/aperture.inc
 .include $ROOT/benches/cells_bench.inc
 * A held sample of a fast edge carries about 1 mV of step-control error at the project's reltol
-* of 2e-3 (write_pulse, docs/failures.md); 1 mV at 100 mV/ns is 0.01 ns
-.options klu reltol=1e-4
+* of 2e-3 (write_pulse, docs/failures.md); 1 mV at 100 mV/ns is 0.01 ns. trtol=1 as in the decks
+* that run the logic through d_cosim (benches/core_bench.inc)
+.options klu reltol=1e-4 trtol=1
 
 .control
 save time clk shaper vin wbus vout a_rsel0 a_rsel1 a_rsel2 a_wsel0 a_wsel1 a_wsel2 a_ro_rst vdd vddl

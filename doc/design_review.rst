@@ -201,8 +201,9 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        readout's reset dummy on the wrong phase) moves the pedestal to 17.3 mV and fails
        model_released by 17.1 mV (signoff sim of model_blocks at tt on a patched copy of
        3fbe2a3).
-     - 0.95 mV at tt (attempt 9, by hand); every corner in the README's results; in
-       signoff/pending while any corner misses. A pedestal for each cell is the next step.
+     - Met at four corners, 0.59 to 0.95 mV; missed at ss, 2.30 mV against 1 (.ci/run on a
+       clean clone of 01b5882); in signoff/pending. The slot effect at ss and a pedestal for
+       each cell are the next steps.
    * - R14
      - The noise bench biases the buffer and readout with ideal 10 µA sinks in place of
        sca_bias, which the specification does not allow, and so do the two loop benches. sca_bias
@@ -244,8 +245,7 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        (settle_up_cell_old_v and the like) and fails if a planned change is not there within
        0.05 V.
      - settling at every corner (channel).
-     - Met: 0.065 mV at tt and 0.079 mV at ss (signoff sim of channel by hand on the tree of
-       8d538c3, before the R19 readout); every corner in CI's run.
+     - Met: 0.051 to 0.125 mV over the five corners (.ci/run on a clean clone of 01b5882).
    * - R19
      - The noise, buffer_loop and readout_loop benches biased the amplifiers with ideal 10 µA
        sinks; with sca_bias, ff read 208.7 µV against 200.
@@ -254,9 +254,9 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        readout at Cc 4.0 pF with a 24× tail, 43.2 µm mirror and Rz 1.3 µm in every deck
        (R14).
      - noise, buffer_stability, readout_stability at every corner.
-     - Met: noise 169.75, 144.49, 198.15, 154.50 and 184.28 µV at tt, ss, ff, sf, fs; buffer
-       phase margin 63.3° to 74.0°, readout 70.7° to 77.1° (signoff sim of the three benches at
-       five corners, merge 54142f6). The stretch noise row (150 µV) is met at ss only.
+     - Met: noise 169.7, 144.5, 198.2, 154.5 and 184.3 µV at tt, ss, ff, sf, fs; buffer
+       phase margin 63.3° to 74.0°, readout 70.7° to 77.1° (.ci/run on a clean clone of
+       01b5882). The stretch noise row (150 µV) is met at ss only.
    * - R21
      - Droop with every switch terminal at 1.1 V read 0.40 to 0.46 mV per µs, 300 times the
        cell's leakage, and the worst case (held at one end of the span, the bus at the other,
@@ -272,8 +272,8 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        every cycle. The coupling itself stays in the array, where it bears on the pedestal spread
        (R22).
      - droop at every corner, 85 °C.
-     - Met: 0.010 to 0.032 mV per µs in CI's run of a3f450f (trtol 7); 0.0125 mV per µs at tt
-       with trtol=1 (signoff sim of droop by hand on a3f450f).
+     - Met: 0.004 to 0.030 mV per µs over the five corners at 85 °C (.ci/run on a clean clone
+       of 01b5882).
    * - R23
      - The bias start-up bench loaded each output with one 8/1 µm diode.
      - medium
@@ -281,8 +281,8 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        the phase generator, from a supply ramp and from power-down (SLEEP 0.9 µs, release at
        1.4 µs), each line judged on its mean over each clock cycle.
      - bias_startup and bias_in_sleep at every corner.
-     - Met: 0.178 µs at tt, 0.176 µs at ss, 0.046 µA in SLEEP at tt (signoff sim of bias_start
-       by hand on b1dc5ef).
+     - Met: 0.150 to 0.179 µs over the five corners, 0.037 to 0.058 µA in SLEEP (.ci/run on a
+       clean clone of 01b5882).
    * - R24
      - CI took 7,117 s of its 7,200 s, 839 CPU minutes of ngspice, 95 % in channel-level decks.
      - high
@@ -295,8 +295,10 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        1,356 s over the five corners, every figure within 2 % of its margin). The leaner cell
        control, the largest lever, is not in this tree (docs/failures.md).
      - .ci/run's CPU and wall lines.
-     - Not met: CI's run of a3f450f took 6,975 s and 709 CPU minutes of ngspice against 3,600 s
-       and 400; see the README's CPU section for the run after these changes.
+     - Partly met: the .ci/run on a clean clone of 01b5882 took 3,926 s on 8 cores (within
+       4,500, not the aim of 3,600) and 491 CPU minutes of ngspice (against 400; CI's own run of
+       a3f450f took 6,975 s for 709 on a slower machine). The README's CPU section gives every
+       bench.
    * - H1
      - A shaper pulse's leading edge (30 to 61 mV/ns) read 8 to 18 mV low with the channel
        bench's aperture fit (0.084 ns, from 2 and 4 mV/ns ramps); the channel bench read no
@@ -309,5 +311,6 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        buffer's tail node follows vin and the tail source's gate-drain capacitance moves ib by
        about ±27 mV on a fast edge. Three mends were tried and none kept (docs/failures.md).
      - function and function_tt (channel), the aperture bench in the records.
-     - Open: function missed at ss, 6.80 mV against 5 (CI's run of a3f450f), in
-       signoff/pending; met at the other four corners.
+     - Open: function missed at ss, 6.80 mV against 5, met at the other four corners (3.04 to
+       4.24 mV); aperture fitted at 34 to 98 mV/ns in the channel deck (.ci/run on a clean clone
+       of 01b5882); in signoff/pending.

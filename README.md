@@ -24,70 +24,70 @@ timing, the read slot, SLEEP and RUN, every row at every corner and the main cur
 ## Results
 
 Every row at every corner, from the `signoff run` of `.ci/run` on a clean clone of commit
-2515242 (23 Dec 2026, 4,282 s of wall time on 8 cores). The storage array is drawn
-(`layout/sca_array.tcl`) and every deck that holds the array simulates its capacitance-only
-extraction: the channel, pedestal, droop, wake, noise, buffer, phase-generator and cell benches
-hold it, extracted, with the other blocks as schematics (signoff labels all of these "on the
-schematic"); the bias, readout and rail-start benches hold no array, only a single sca_cell. A
-row with mismatch samples shows the worst of its three fixed-seed samples; droop is at 85 °C at
-every corner. The status is signoff's own; rows not met are listed in `signoff/pending` with
-their reasons. The table is made by `measure/results_table.py` from that run's
-`spec/values.csv` and `spec/table.md`. In that run the planted fault write_well_at_vdd crashed
-its bench instead of failing its row (docs/failures.md); cell_rw was mended after it (commit
-a09a693, its rows re-run at every corner by `signoff sim`, the same figures) and the fault, on a
-patched copy, reads 43.4 Ω at tt against 30. The model, the logic's bench and the flow were not
-built at that commit: their rows come from the `signoff sim` runs named in their status.
+01b5882 (24 Dec 2026, 3,926 s of wall time on 8 cores, 491 CPU minutes of ngspice; exit 0,
+`SIGNOFF OPEN` with the two rows of `signoff/pending` open). The storage array is drawn
+(`layout/sca_array.tcl`), and the netlist column says what each row's runs simulated: the
+array's capacitance-only extraction with the other blocks as schematics ("extracted"), or
+schematics alone; signoff's own status words say "on the schematic" for both. A row with
+mismatch samples shows the worst of its three fixed-seed samples; droop is at 85 °C at every
+corner. Rows not met are listed in `signoff/pending` with their reasons. The table is made by
+`measure/results_table.py --netlist` from that run's `spec/values.csv` and `spec/table.md`.
+function misses at ss (6.80 mV against 5): the channel deck now reads leading edges of 34 to
+98 mV/ns, on which the buffer's tail current moves with the slope (docs/failures.md);
+model_agreement misses at ss (2.30 mV), where a trigger's three reads at 1.6 V spread by 3.2 mV
+in the channel and the model has one pedestal and gain. The INL at ss (1.03 mV, met) rose from
+0.42 mV in the first landing's deck; its cause has not been looked for.
 
-| row | limit | tt | ss | ff | sf | fs | unit | status |
-|---|---|---|---|---|---|---|---|---|
-| channel writes a 40 MHz pulse train, holds it, reads back three samples per trigger (function_tt) | at most 5 | 2.86 |  |  |  |  | mV | met on the schematic |
-| the same, at every corner (function) | at most 5 | 2.86 | 4.654 | 2.077 | 2.484 | 3.676 | mV | met on the schematic |
-| INL of the write-to-read transfer, 0.6 to 1.6 V, endpoint fit (inl) | at most 2 | 0.5581 | 0.4224 | 0.4767 | 0.5416 | 0.6117 | mV | met on the schematic |
-| added input-referred noise, estimate from .noise plus kT/C (noise) | at most 200 | 174.8 | 153.8 | 198.7 | 160.9 | 188.2 | uV | met on the schematic |
-| added input-referred noise, stretch (noise_stretch) | at most 150 | 174.8 | 153.8 | 198.7 | 160.9 | 188.2 | uV | missed on the schematic (stretch) |
-| cell-to-cell pedestal sigma over 16 cells, untrimmed, fixed-seed mismatch (pedestal_sigma) | at most 0.5 | 0.3369 | 0.2566 | 0.3425 | 0.3153 | 0.3278 | mV | met on the schematic |
-| cell-to-cell pedestal sigma, stretch (pedestal_sigma_stretch) | at most 0.25 | 0.3369 | 0.2566 | 0.3425 | 0.3153 | 0.3278 | mV | missed on the schematic (stretch) |
-| settling of a 1.0 V change, 20 ns after the top switch closes (settling) | at most 0.5 | 0.034 | 0.08499 | 0.1297 | 0.04811 | 0.03608 | mV | met on the schematic |
-| hold droop over 1 us at 85 C (droop) | at most 0.5 | 0.4052 | 0.4235 | 0.4566 | 0.4511 | 0.4112 | mV | met on the schematic |
-| wake-up from SLEEP to a pedestal within 1 mV of settled (wake) | at most 2 | 0.4605 | 0.4855 | 0.4605 | 0.4605 | 0.4605 | us | met on the schematic |
-| RUN power, both supplies (power_run) | at most 8 | 7.617 |  |  |  |  | mW | met on the schematic |
-| SLEEP current, both supplies (reported) (sleep_current) | no limit | 1.069 | 0.826 | 1.699 | 0.8703 | 1.34 | uA | measured on the schematic (stretch) |
-| input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 69.05 | 77.29 | 60.55 | 70.72 | 67.25 | deg | met on the schematic |
-| readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 72.62 | 78.98 | 65.92 | 75.8 | 69.13 | deg | met on the schematic |
-| beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.04624 | 0.0473 | 0.04432 | 0.04257 | 0.04941 | us | met on the schematic |
-| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 | 0.7429 | 1.176 | 0.9357 | 0.8717 | 0.8432 | mV | missed at ss, the model against the channel on the extracted array (signoff sim of model at efbda4e) |
-| released model parameters against the corner's own path deck (model_released) | at most 1 | 0.00018 |  |  |  |  | mV | met, the model on the extracted array (signoff sim of model_blocks at dc280a1) |
-| self-checking logic bench around the model: failures (logic_bench) | at most 0 | 0 |  |  |  |  |  | met (signoff sim of logic at 023e74f) |
-| self-checking logic bench around the model: checks made (logic_checks) | at least 30 | 10078 |  |  |  |  |  | met (signoff sim of logic at 023e74f) |
-| reset test in Icarus: outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  |  | met |
-| logic through the kit's stock OpenROAD flow: routing violations (flow_violations) | at most 0 | 0 |  |  |  |  |  | met (signoff sim of flow at 023e74f) |
-| logic: worst setup or hold slack at the slow corner, 5% derate (flow_slack_slow) | at least 0 | 0.318 |  |  |  |  | ns | met (signoff sim of flow at 023e74f) |
-| logic: worst setup or hold slack at the fast corner, 5% derate (flow_slack_fast) | at least 0 | 0.107 |  |  |  |  | ns | met (signoff sim of flow at 023e74f) |
-| each read comes from the cell that the logic wrote its sample into (channel_cells) | at most 0 | 0 | 0 | 0 | 0 | 0 |  | met on the schematic |
-| with the shipped wake-up count, the first samples the logic accepts are written within 2 us of run (wake_shipped) | at most 2 | 1.935 | 1.935 | 1.935 | 1.935 | 1.935 | us | met on the schematic |
-| and the pedestal is within 1 mV of settled before the first of them is written (wake_shipped_settled) | at least 0 | 1.425 | 1.4 | 1.425 | 1.425 | 1.425 | us | met on the schematic |
-| the logic's unit testbench: selects never overlap, no read outside busy, refusals as specified (ctrl_unit_failures) | at most 0 | 0 |  |  |  |  |  | met |
-| the logic's unit testbench: checks made (ctrl_unit_checks) | at least 1000 | 1.685e+04 |  |  |  |  |  | met |
-| phase generator: pb falls within 2 ns of the clock's rising edge (skew_delay) | at most 2 | 1.019 | 1.351 | 0.887 | 1.185 | 1.098 | ns | met on the schematic |
-| phase generator: the top switch opens 0.5 to 1.2 ns after the bottom switch (skew_skew) | at least 0.5, at most 1.2 | 0.8519 | 0.9988 | 0.7509 | 0.7862 | 0.9686 | ns | met on the schematic |
-| phase generator: switches stay open 2.5 to 3.5 ns, so every cell tracks at least 20 ns (skew_gap) | at least 2.5, at most 3.5 | 3.071 | 3.19 | 2.952 | 3.046 | 3.151 | ns | met on the schematic |
-| phase generator: reset drive and read phase never overlap, at least 1 ns apart (skew_break_before_make) | at least 1 | 2.417 | 3.695 | 1.516 | 3.238 | 1.717 | ns | met on the schematic |
-| bias: SLEEP leaves it at zero current (bias_in_sleep) | at most 1 | 0.001476 | 0.001175 | 0.001927 | 0.001193 | 0.001837 | uA | met on the schematic |
-| write top switch: R_top flat within 30 ohm over 0.6 to 1.6 V (write_switch_flatness) | at most 30 | 10.81 | 20.06 | 18.13 | 12.09 | 9.068 | ohm | met on the schematic |
-| a cell's bottom plate leaks at most 50 pA (cell_leakage) | at most 50 | 1.109 | 1.101 | 1.149 | 1.101 | 1.148 | pA | met on the schematic |
-| cell control: select level shifters within 5 ns (select_shifter_delay) | at most 5 | 0.5325 | 0.6913 | 0.481 | 0.5843 | 0.652 | ns | met on the schematic |
-| buffer in SLEEP: leakage only, at least 1 us after pd rises (buffer_sleep_current) | at most 100 | 9.791 | 9.683 | 20.12 | 10.64 | 12.01 | nA | met on the schematic |
-| buffer's write bus back within 1 mV of its level after pd falls, the plan's 0.5 us for the amplifiers (buffer_wake) | at most 0.5 | 0.3527 | 0.4915 | 0.2422 | 0.3869 | 0.313 | us | met on the schematic |
-| readout in SLEEP: leakage only, at least 1 us after pd rises (readout_sleep_current) | at most 100 | 0.4364 | 0.3535 | 4.727 | 0.5006 | 0.8083 | nA | met on the schematic |
-| readout back within 1 mV of its reset level after pd falls (readout_wake) | at most 250 | 89.43 | 111.3 | 76.95 | 87.01 | 93.56 | ns | met on the schematic |
-| a read that starts with vout at either rail gives the same sample (rail_start_read) | at most 0.5 | 0.162 | 0.298 | 0.0786 | 0.147 | 0.176 | mV | met on the schematic |
+| row | limit | tt | ss | ff | sf | fs | unit | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|
+| channel writes a 40 MHz pulse train, holds it, reads back three samples per trigger (function_tt) | at most 5 | 3.854 |  |  |  |  | mV | extracted | met on the schematic |
+| the same, at every corner (function) | at most 5 | 3.854 | 6.796 | 3.038 | 3.842 | 4.243 | mV | extracted | missed on the schematic |
+| INL of the write-to-read transfer, 0.6 to 1.6 V, endpoint fit (inl) | at most 2 | 0.5599 | 1.025 | 0.814 | 0.5981 | 0.6793 | mV | extracted | met on the schematic |
+| added input-referred noise, estimate from .noise plus kT/C (noise) | at most 200 | 169.7 | 144.5 | 198.2 | 154.5 | 184.3 | uV | extracted | met on the schematic |
+| added input-referred noise, stretch (noise_stretch) | at most 150 | 169.7 | 144.5 | 198.2 | 154.5 | 184.3 | uV | extracted | missed on the schematic (stretch) |
+| cell-to-cell pedestal sigma over 16 cells, untrimmed, fixed-seed mismatch (pedestal_sigma) | at most 0.5 | 0.3418 | 0.2571 | 0.3538 | 0.3202 | 0.3721 | mV | extracted | met on the schematic |
+| cell-to-cell pedestal sigma, stretch (pedestal_sigma_stretch) | at most 0.25 | 0.3418 | 0.2571 | 0.3538 | 0.3202 | 0.3721 | mV | extracted | missed on the schematic (stretch) |
+| settling of a 1.0 V change, 20 ns after the top switch closes (settling) | at most 0.5 | 0.06099 | 0.07156 | 0.1249 | 0.07233 | 0.05095 | mV | extracted | met on the schematic |
+| hold droop over 1 us at 85 C (droop) | at most 0.5 | 0.01246 | 0.004315 | 0.02499 | 0.02952 | 0.009756 | mV | extracted | met on the schematic |
+| wake-up from SLEEP to a pedestal within 1 mV of settled (wake) | at most 2 | 0.4605 | 0.4855 | 0.4605 | 0.4605 | 0.4605 | us | extracted | met on the schematic |
+| RUN power, both supplies (power_run) | at most 8 | 7.661 |  |  |  |  | mW | extracted | met on the schematic |
+| SLEEP current, both supplies (reported) (sleep_current) | no limit | 1.073 | 0.8291 | 1.705 | 0.8735 | 1.346 | uA | extracted | measured on the schematic (stretch) |
+| input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 68.99 | 74 | 63.31 | 69.57 | 68.56 | deg | extracted | met on the schematic |
+| readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 74.41 | 77.12 | 70.66 | 76.32 | 72.01 | deg | schematic | met on the schematic |
+| beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.1782 | 0.1763 | 0.1537 | 0.1496 | 0.1789 | us | schematic | met on the schematic |
+| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 | 0.9534 | 2.301 | 0.6574 | 0.9066 | 0.5922 | mV | logic | missed on the schematic |
+| self-checking logic bench around the model: failures (logic_bench) | at most 0 | 0 |  |  |  |  |  | logic | met |
+| self-checking logic bench around the model: checks made (logic_checks) | at least 30 | 1.008e+04 |  |  |  |  |  | logic | met |
+| reset test in Icarus: outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  |  | logic | met |
+| logic through the kit's stock OpenROAD flow: routing violations (flow_violations) | at most 0 | 0 |  |  |  |  |  | logic | met |
+| logic: worst setup or hold slack at the slow corner, 5% derate (flow_slack_slow) | at least 0 | 0.318 |  |  |  |  | ns | logic | met |
+| logic: worst setup or hold slack at the fast corner, 5% derate (flow_slack_fast) | at least 0 | 0.107 |  |  |  |  | ns | logic | met |
+| each read comes from the cell that the logic wrote its sample into (channel_cells) | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted | met on the schematic |
+| with the shipped wake-up count, the first samples the logic accepts are written within 2 us of run (wake_shipped) | at most 2 | 1.935 | 1.935 | 1.935 | 1.935 | 1.935 | us | extracted | met on the schematic |
+| and the pedestal is within 1 mV of settled before the first of them is written (wake_shipped_settled) | at least 0 | 1.425 | 1.4 | 1.425 | 1.425 | 1.425 | us | extracted | met on the schematic |
+| the logic's unit testbench: selects never overlap, no read outside busy, refusals as specified (ctrl_unit_failures) | at most 0 | 0 |  |  |  |  |  | logic | met |
+| the logic's unit testbench: checks made (ctrl_unit_checks) | at least 1000 | 1.685e+04 |  |  |  |  |  | logic | met |
+| phase generator: pb falls within 2 ns of the clock's rising edge (skew_delay) | at most 2 | 1.016 | 1.347 | 0.8838 | 1.182 | 1.094 | ns | extracted | met on the schematic |
+| phase generator: the top switch opens 0.5 to 1.2 ns after the bottom switch (skew_skew) | at least 0.5, at most 1.2 | 0.8441 | 0.9811 | 0.7314 | 0.7516 | 0.9631 | ns | extracted | met on the schematic |
+| phase generator: switches stay open 2.5 to 3.5 ns, so every cell tracks at least 20 ns (skew_gap) | at least 2.5, at most 3.5 | 3.071 | 3.187 | 2.953 | 3.045 | 3.153 | ns | extracted | met on the schematic |
+| phase generator: reset drive and read phase never overlap, at least 1 ns apart (skew_break_before_make) | at least 1 | 2.421 | 3.702 | 1.521 | 3.244 | 1.724 | ns | extracted | met on the schematic |
+| bias: SLEEP leaves it at zero current (bias_in_sleep) | at most 1 | 0.04609 | 0.03679 | 0.05789 | 0.03675 | 0.05737 | uA | schematic | met on the schematic |
+| write top switch: R_top flat within 30 ohm over 0.6 to 1.6 V (write_switch_flatness) | at most 30 | 10.81 | 20.06 | 18.13 | 12.09 | 9.068 | ohm | extracted | met on the schematic |
+| a cell's bottom plate leaks at most 50 pA (cell_leakage) | at most 50 | 1.109 | 1.101 | 1.149 | 1.101 | 1.148 | pA | extracted | met on the schematic |
+| cell control: select level shifters within 5 ns (select_shifter_delay) | at most 5 | 0.5325 | 0.6913 | 0.481 | 0.5843 | 0.652 | ns | extracted | met on the schematic |
+| buffer in SLEEP: leakage only, at least 1 us after pd rises (buffer_sleep_current) | at most 100 | 9.806 | 9.666 | 20.43 | 10.64 | 12.03 | nA | extracted | met on the schematic |
+| buffer's write bus back within 1 mV of its level after pd falls, the plan's 0.5 us for the amplifiers (buffer_wake) | at most 0.5 | 0.3359 | 0.4688 | 0.2271 | 0.3682 | 0.3007 | us | extracted | met on the schematic |
+| readout in SLEEP: leakage only, at least 1 us after pd rises (readout_sleep_current) | at most 100 | 0.44 | 0.3535 | 5.046 | 0.5073 | 0.8395 | nA | schematic | met on the schematic |
+| readout back within 1 mV of its reset level after pd falls (readout_wake) | at most 250 | 90.63 | 115.3 | 78.48 | 87.61 | 115.2 | ns | schematic | met on the schematic |
+| a read that starts with vout at either rail gives the same sample (rail_start_read) | at most 0.5 | 0.228 | 0.3759 | 0.1154 | 0.2 | 0.272 | mV | schematic | met on the schematic |
+| the released model parameters (model/params) give read values within the model's agreement limit of the corner's block benches (model_released) | at most 1 | 0.0001055 |  |  |  |  | mV | logic | met on the schematic |
 
 The drawn array alone (`signoff/sca_array.toml`, same run: SIGNOFF PASS, kit DRC clean, LVS
 matched, planted fault array_rinv_via_missing caught by LVS):
 
 | row | limit | tt | ss | ff | sf | fs | unit | status |
 |---|---|---|---|---|---|---|---|---|
-| coupling from wbus to rinv while a cell is read, through the wiring and the held cells (wbus_rinv_coupling) | at most 1 | 0.658 to 0.692 over the five corners (worst sf) | | | | | fF | met, extracted |
+| coupling from wbus to rinv while a cell is read, through the wiring and the held cells (wbus_rinv_coupling) | at most 1 | 0.6832 | 0.6602 | 0.6871 | 0.692 | 0.6581 | fF | met, extracted |
 
 SLEEP current is taken over the last 0.1 µs of a SLEEP that has lasted 1.04 µs. Both amplifiers
 power down on pdh and the phase generator stops the clock, so what remains is leakage. The
@@ -128,26 +128,41 @@ run by hand, one bench and corner at a time.
 
 ### CPU time
 
-A channel-level deck is the unit of CI's time. In the sign-off behind the results above, ngspice's analysis time
-summed from the run logs was 550 CPU minutes (558 for every process of the run): the 15 pedestal
-runs took 270 (18 minutes each for 3.06 µs), the five channel runs 119, droop 73, wake 62, the
-phase generator's bench 17 and every other bench together under 9. With eight decks side by side
-a channel-level deck costs about 6.6 CPU minutes a simulated µs. So the aim of 200 CPU minutes is
-not met: the whole run took 71 minutes on 8 cores (below the 6,000 s asked for), but on a 2-core
-machine it would take over four hours and miss CI's two hours.
+CI has 7,200 s; the aim is 3,600 s of wall time on 8 cores and at most 400 CPU minutes of
+ngspice (240 would let a 2-core machine finish), and CI must end below 4,500 s in any case. In
+the `.ci/run` behind the results above (clean clone of 01b5882, 8 cores) the whole run took
+3,926 s and ngspice's analysis time, summed from every run log, 491.3 CPU minutes:
 
-The model's benches, not in that run, add about 190 CPU minutes: in `signoff sim
-signoff/turnstile.toml model` at commit efbda4e (five decks side by side) the five corners took
-163 (72 for the path decks of 2.09 µs, 90 for the comparison decks of 2.41 µs), and model_blocks
-and its planted fault run one path deck each at tt. So CI's sign-off is now about 740 CPU
-minutes of ngspice. The `.ci/run` of commit 904dd14 on a clean clone (8 cores) had every row
-met but model_agreement (open in `signoff/pending`) and its three planted faults caught, but it
-took 7,578 s of wall time in all (839 CPU minutes of ngspice), past CI's 7,200 s. The model benches started last, after
-71 minutes, and ran their two decks one after the other. Since commit 68371e0 each model bench
-runs its decks side by side, which should end that run about 10 minutes sooner; this was run at
-tt alone (the same figures), not in a whole sign-off. The whole run stays near CI's limit and
-well past the 6,000 s the project aims at: the pedestal decks (270 CPU minutes) and the model's
-two decks are the levers left.
+| bench | runs | CPU min |
+|---|---|---|
+| pedestal | 15 | 153.6 |
+| model (comparison, few-cell and noise decks) | 15 | 114.5 |
+| channel | 5 | 89.0 |
+| wake | 5 | 70.1 |
+| droop | 5 | 30.5 |
+| skew_timing | 5 | 9.0 |
+| model_blocks (tt and its planted fault) | 4 | 7.9 |
+| bias_start | 5 | 7.8 |
+| cell_rw | 10 | 5.0 |
+| the other seven benches | 35 | 3.9 |
+| all | 104 | 491.3 |
+
+So the wall time is within 4,500 s on this machine but not at the aim, and the CPU minutes miss
+400. The same machine can be slower: CI's own run of a3f450f took 6,975 s for 709 CPU minutes,
+where its channel runs took 33 CPU minutes each against 18 in this run. The `times` line of
+.ci/run ("all processes", 470.2 CPU minutes in this run) reads less than the ngspice sum, so it
+misses some of signoff's grandchildren; the per-bench sum is the figure to use.
+
+What brought it down from the 839 CPU minutes of the landing at 904dd14: KLU in every transient
+but the noise deck (the wake deck 672 s against 896 s at tt, by hand on a3f450f); droop on a
+few-cell bench (30.5 against 81); the pedestal deck on the logic's own outputs, replayed, starting
+awake just before its first sample (153.6 against 270 to 326, and accurate only at trtol=1,
+docs/failures.md); the model's parameters from a few-cell deck and its channel deck cut to the
+five comparison levels (2.37 µs against the 3.67 µs of the deck that held both parts); the phase generator's bench with three
+cell controls and the others' gates lumped (9.0 against 17 to 38). The largest lever left is the
+cell control: the 16 controls, 576 of about 1,000 MOS, are 55 to 65 % of every channel-level
+deck, and the pedestal, model, channel and wake decks are 87 % of the sum. Leaner controls of 23
+and 25 MOS were built and withdrawn (docs/failures.md), and none is in this tree.
 
 Where the time goes, from `rusage all` on the first 700 ns of the tt channel deck (tree of
 commit ffbc7ca, about 850 PSP devices, ngspice alone on the machine): 6,050 accepted and 2,221
@@ -159,10 +174,12 @@ shifters), about 230 a cycle. No solver setting tried moved that (docs/failures.
 are the device count and the simulated time. The phase generator went from 78 to 58 MOS. A 23 MOS cell
 control (from 36) made the read depend on the signal, through a floating read gate; mended, as 25
 MOS, it saved 23 % of a channel deck's time but lost a held cell when a read started from a rail
-at ff and fs and read the pulse peak lower at ss, so the 36 MOS control stays (docs/failures.md). The decks are as short as their rows allow: the channel deck needs its eight triggers
-(two ramps, nine staircase levels, three pulses), the pedestal deck seven triggers to reach all
-sixteen cells (no six-trigger pattern does, found by simulating the logic), and the wake deck
-1.1 µs of SLEEP before run for its SLEEP current.
+at ff and fs and read the pulse peak lower at ss, so the 36 MOS control stays (docs/failures.md). The decks are as short as their rows allow: the channel deck has seven triggers (three
+staircase triggers, whose steps also give the settling figure, and four shaper pulses, three read
+on their leading edges and one at the peak), the pedestal deck six triggers with a latency each,
+whose eighteen reads reach all sixteen cells (found by simulating the logic), and the wake deck
+1.1 µs of SLEEP before run for its SLEEP current (a shorter SLEEP reads a current still falling,
+docs/failures.md).
 
 ## Design
 
@@ -254,9 +271,9 @@ reference, just before the first sample it reads. The few-cell decks (`benches/c
 droop, the model's parameters, and the aperture records) keep cells 0 to 2 under their own
 controls with the phase generator, bias, buffer, drawn array and readout, tie the other cells'
 gate lines to their off levels and hang the thirteen absent controls' gates on the phase lines as
-lumped devices biased as in a deselected control. Decks without an XSPICE device run at
-trtol=1, as ngspice runs the d_cosim decks; at its default of 7 the pedestal deck read cells up
-to 3 mV off (docs/failures.md).
+lumped devices biased as in a deselected control. The pedestal and few-cell decks, which have
+no XSPICE device, run at trtol=1, as ngspice runs the d_cosim decks; at its default of 7 the
+pedestal deck read cells up to 3 mV off (docs/failures.md).
 
 ### Model, logic bench and flow
 

@@ -57,8 +57,10 @@ corners (see the end of the results).
 In RUN the logic puts the next free cell on its write select at every falling edge of clk. That
 cell tracks vin through the input buffer for about 20 ns, and at the next rising edge its bottom
 switch opens (1.0 ns after the edge at tt, at most 1.35 ns at ss) and then its top switch, 0.75
-to 1.0 ns later. The value kept is vin at the rising edge, to within the aperture delay fitted
-in the channel runs (−0.25 to +0.20 ns over the five corners). We call the sample taken at
+to 1.0 ns later. The value kept is vin at the rising edge less the aperture delay, fitted in
+the channel runs on leading edges of 34 to 98 mV/ns: 0.39 ns at tt, 0.28 at ss, 0.30 at ff,
+0.04 at sf and 0.51 ns at fs (.ci/run on a clean clone of 01b5882). It grows with the slope
+(see "Aperture delay against slope" below). We call the sample taken at
 rising edge n s(n). The write pointer skips cells that are held for a trigger or being read.
 
 ### Triggers and latency

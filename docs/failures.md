@@ -350,8 +350,11 @@ to 1.6 V, three reads a trigger), read by read. The figures of attempts 1 to 5 a
   0.25 ns, fit residual 0.67 mV over the thirteen DC reads (three cells), agreement 0.95 mV,
   its largest errors cells 8 and 6 at 0.6 V (+0.95 and +0.81 mV) and cell 14 at 1.6 V
   (−0.60 mV) (`signoff sim ... model --corner tt` on the working tree, parameters recomputed
-  by hand from the same run with the droop probe below). The other corners are in the README's
-  results.
+  by hand from the same run with the droop probe below). In the .ci/run on a clean clone of
+  01b5882: 0.95 (tt), 2.30 (ss), 0.66 (ff), 0.91 (sf) and 0.59 mV (fs). At ss the few-cell
+  deck fits a curvature of −0.0043 /V, and the channel's three reads of a trigger at 1.6 V
+  spread by 3.2 mV (slot 0 −1.24, slot 1 +1.41, slot 2 +2.00 mV against the model) and at 0.6 V
+  by 1.7 mV: a slot effect at ss that one pedestal and gain cannot follow.
 - **The few-cell deck's operating point meets a singular matrix** on a write switch's internal
   node in its first Newton step; ngspice's gmin stepping then converges, and the run goes on. The
   droop deck, on the same bench, does not meet it. measure/model.py, which failed a run on any
