@@ -114,12 +114,14 @@ channel: all
 	@echo "plot: build/channel_tt.png"
 
 # the aperture delay against slope at the five corners (benches/aperture.sp), and its curve for
-# the datasheet, one CSV: build/aperture_curve.csv
+# the datasheet, one CSV and its plot: build/aperture_curve.csv, build/aperture_slope.png
 APERTURE_RUN := build/signoff/records.sim.aperture
 .PHONY: aperture
 aperture: all
 	signoff sim signoff/records/records.toml aperture --corner tt,ss,ff,sf,fs -j 2
 	python3 -m measure.aperture curve $(APERTURE_RUN) build/aperture_curve.csv
+	python3 -m measure.aperture plot build/aperture_curve.csv build/aperture_slope.png \
+	  "make aperture at $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unversioned tree')"
 
 # one bench at typical while designing: make sim BENCH=pedestal
 .PHONY: sim

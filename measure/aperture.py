@@ -8,6 +8,8 @@ shaper's at that instant.
 
     python3 -m measure.aperture              figures of one run (signoff's post)
     python3 -m measure.aperture curve DIR OUT   the curves of every corner under DIR, one CSV
+    python3 -m measure.aperture plot CSV PNG RUN   the datasheet's plot of that CSV, stamped with
+                                                 the run that made it
 """
 import csv
 import json
@@ -121,7 +123,44 @@ def collect(folder, out):
     return sorted({line[0] for line in lines})
 
 
+def plot(csv_path, out, run):
+    """t_ap against the slope's size at each corner: rising ramps joined by a line, falling ramps
+    dashed, pulse edges as points."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    with open(csv_path) as f:
+        rows = list(csv.DictReader(f))
+    if not rows:
+        raise MeasureError(f"{csv_path}: no rows")
+    fig, ax = plt.subplots(figsize=(7.6, 4.2), dpi=100)
+    for k, corner in enumerate(("tt", "ss", "ff", "sf", "fs")):
+        mine = [r for r in rows if r["corner"] == corner]
+        if not mine:
+            raise MeasureError(f"{csv_path}: no curve at {corner}")
+        colour = f"C{k}"
+        for prefix, style, label in (("up", "-", corner), ("down", "--", None)):
+            ramp = sorted((abs(float(r["slope_mv_ns"])), float(r["t_ap_ns"]))
+                          for r in mine if r["kind"] == "ramp" and r["sample"].startswith(prefix))
+            if ramp:
+                ax.plot(*zip(*ramp), style, color=colour, marker="o", markersize=3, label=label)
+        pulse = [(abs(float(r["slope_mv_ns"])), float(r["t_ap_ns"])) for r in mine if r["kind"] == "pulse"]
+        if pulse:
+            ax.plot(*zip(*pulse), "s", color=colour, markersize=5, fillstyle="none")
+    ax.set_xlabel("slope of vin at the sampling instant, mV/ns")
+    ax.set_ylabel("aperture delay t_ap, ns")
+    ax.grid(alpha=0.3)
+    ax.legend(title="solid: rising ramps\ndashed: falling ramps\nsquares: 1.0 V pulse\nleading edges",
+              fontsize=8, title_fontsize=8, bbox_to_anchor=(1.02, 1.0), loc="upper left")
+    ax.set_title(f"aperture delay against slope\n{run}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+    return 0
+
+
 def main(argv):
+    if len(argv) == 5 and argv[1] == "plot":
+        return plot(argv[2], argv[3], argv[4])
     if len(argv) > 1 and argv[1] == "curve":
         corners = collect(argv[2], argv[3])
         print(f"{argv[3]}: corners {' '.join(corners)}")

@@ -31,8 +31,8 @@ def netlist_of(spec_dir, bench, benches):
     """
     if bench not in benches:
         return ""
-    if "command" in benches[bench]:
-        return "logic"
+    if "command" in benches[bench] and "cell" not in benches[bench]:
+        return "logic"             # a command that simulates no cell: the logic alone
     cells = sorted(Path(spec_dir, bench).glob("*/cells.spice"))
     if not cells:
         return ""

@@ -87,3 +87,24 @@ def test_the_curve_of_each_corner_is_collected(tmp_path):
 def test_no_curve_fails(tmp_path):
     with pytest.raises(MeasureError, match="no aperture curve"):
         aperture.collect(tmp_path, tmp_path / "curve.csv")
+
+
+def test_plot(tmp_path):
+    """The datasheet's plot needs every corner's curve, and writes a PNG."""
+    import csv
+    from measure import aperture
+    from measure.waves import MeasureError
+    path = tmp_path / "curve.csv"
+    rows = [["corner", "sample", "kind", "cell", "slope_mv_ns", "t_ap_ns", "read_v", "pedestal_mv"]]
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        rows += [[corner, "up10", "ramp", 0, 10.0, 0.3, 1.1, 0.1], [corner, "up100", "ramp", 1, 100.0, 0.4, 1.1, 0.1],
+                 [corner, "down100", "ramp", 2, -100.0, 0.2, 1.1, 0.1], [corner, "pulse2", "pulse", 0, 110.0, 0.45, 1.0, 0.1]]
+    with open(path, "w", newline="") as f:
+        csv.writer(f).writerows(rows)
+    out = tmp_path / "plot.png"
+    aperture.plot(path, out, "a test run")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with open(path, "w", newline="") as f:
+        csv.writer(f).writerows([r for r in rows if r[0] != "sf"])
+    with pytest.raises(MeasureError):
+        aperture.plot(path, out, "a test run")

@@ -2,7 +2,8 @@
 from measure import results_table
 
 BENCHES = {"noise": {"deck": "benches/noise.sp"}, "bias_start": {"deck": "benches/bias_start.sp"},
-           "ctrl_unit": {"command": "make -s ctrl-unit"}}
+           "ctrl_unit": {"command": "make -s ctrl-unit"},
+           "model": {"command": "python3 -m measure.model agreement", "cell": ["sca_array"]}}
 
 
 def runs(tmp_path, bench, heads):
@@ -28,3 +29,9 @@ def test_runs_that_differ_are_mixed(tmp_path):
 def test_no_runs_say_nothing(tmp_path):
     assert results_table.netlist_of(tmp_path, "noise", BENCHES) == ""
     assert results_table.netlist_of(tmp_path, "model", BENCHES) == ""
+
+
+def test_a_command_that_simulates_cells_says_which(tmp_path):
+    """The model's command benches simulate the array's extraction in decks of their own."""
+    runs(tmp_path, "model", ["* sca_array, extracted by Magic"] * 2)
+    assert results_table.netlist_of(tmp_path, "model", BENCHES) == "extracted"

@@ -123,69 +123,69 @@ analog has woken long before. In the wake bench the pedestal is within 1 mV of i
 ## Results
 
 Every row of the specification's limits and every row of the project's own, at every corner,
-from the CI sign-off of 2515242 (the `signoff run` of a clean clone of that commit). A row with
-mismatch samples shows the worst of its three fixed seeds, and droop is taken at 85 °C at every
-corner. The netlist column says what the row's runs simulated. Extracted means that the deck
-holds the drawn array, as a capacitance-only extraction, with the other blocks as schematics;
-schematic means that the deck has no array, at most a single storage cell; logic means the
-logic alone in Icarus. The status is signoff's own, which names every figure of this
-configuration "on the schematic" whatever its decks held. The table is written by
-`python3 -m measure.results_table signoff/turnstile.toml SPEC_DIR --netlist`. The model, the
-logic's bench and the flow were not built at that commit: their rows come from the `signoff sim`
-runs named in their status.
+from the `.ci/run` on a clean clone of 01b5882 (24 Dec 2026). A row with mismatch samples shows
+the worst of its three fixed seeds, and droop is taken at 85 °C at every corner. The netlist
+column says what the row's runs simulated. Extracted means that the deck holds the drawn array,
+as a capacitance-only extraction, with the other blocks as schematics; schematic means that the
+deck has no array, at most a single storage cell; logic means the logic alone in Icarus. The
+status is signoff's own, which names every figure of this configuration "on the schematic"
+whatever its decks held. The table is written by `python3 -m measure.results_table
+signoff/turnstile.toml SPEC_DIR --netlist`.
 
 | row | limit | tt | ss | ff | sf | fs | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
-| channel writes a 40 MHz pulse train, holds it, reads back three samples per trigger (function_tt) | at most 5 | 2.86 |  |  |  |  | mV | extracted | met on the schematic |
-| the same, at every corner (function) | at most 5 | 2.86 | 4.654 | 2.077 | 2.484 | 3.676 | mV | extracted | met on the schematic |
-| INL of the write-to-read transfer, 0.6 to 1.6 V, endpoint fit (inl) | at most 2 | 0.5581 | 0.4224 | 0.4767 | 0.5416 | 0.6117 | mV | extracted | met on the schematic |
-| added input-referred noise, estimate from .noise plus kT/C (noise) | at most 200 | 174.8 | 153.8 | 198.7 | 160.9 | 188.2 | uV | extracted | met on the schematic |
-| added input-referred noise, stretch (noise_stretch) | at most 150 | 174.8 | 153.8 | 198.7 | 160.9 | 188.2 | uV | extracted | missed on the schematic (stretch) |
-| cell-to-cell pedestal sigma over 16 cells, untrimmed, fixed-seed mismatch (pedestal_sigma) | at most 0.5 | 0.3369 | 0.2566 | 0.3425 | 0.3153 | 0.3278 | mV | extracted | met on the schematic |
-| cell-to-cell pedestal sigma, stretch (pedestal_sigma_stretch) | at most 0.25 | 0.3369 | 0.2566 | 0.3425 | 0.3153 | 0.3278 | mV | extracted | missed on the schematic (stretch) |
-| settling of a 1.0 V change, 20 ns after the top switch closes (settling) | at most 0.5 | 0.034 | 0.08499 | 0.1297 | 0.04811 | 0.03608 | mV | extracted | met on the schematic |
-| hold droop over 1 us at 85 C (droop) | at most 0.5 | 0.4052 | 0.4235 | 0.4566 | 0.4511 | 0.4112 | mV | extracted | met on the schematic |
+| channel writes a 40 MHz pulse train, holds it, reads back three samples per trigger (function_tt) | at most 5 | 3.854 |  |  |  |  | mV | extracted | met on the schematic |
+| the same, at every corner (function) | at most 5 | 3.854 | 6.796 | 3.038 | 3.842 | 4.243 | mV | extracted | missed on the schematic |
+| INL of the write-to-read transfer, 0.6 to 1.6 V, endpoint fit (inl) | at most 2 | 0.5599 | 1.025 | 0.814 | 0.5981 | 0.6793 | mV | extracted | met on the schematic |
+| added input-referred noise, estimate from .noise plus kT/C (noise) | at most 200 | 169.7 | 144.5 | 198.2 | 154.5 | 184.3 | uV | extracted | met on the schematic |
+| added input-referred noise, stretch (noise_stretch) | at most 150 | 169.7 | 144.5 | 198.2 | 154.5 | 184.3 | uV | extracted | missed on the schematic (stretch) |
+| cell-to-cell pedestal sigma over 16 cells, untrimmed, fixed-seed mismatch (pedestal_sigma) | at most 0.5 | 0.3418 | 0.2571 | 0.3538 | 0.3202 | 0.3721 | mV | extracted | met on the schematic |
+| cell-to-cell pedestal sigma, stretch (pedestal_sigma_stretch) | at most 0.25 | 0.3418 | 0.2571 | 0.3538 | 0.3202 | 0.3721 | mV | extracted | missed on the schematic (stretch) |
+| settling of a 1.0 V change, 20 ns after the top switch closes (settling) | at most 0.5 | 0.06099 | 0.07156 | 0.1249 | 0.07233 | 0.05095 | mV | extracted | met on the schematic |
+| hold droop over 1 us at 85 C (droop) | at most 0.5 | 0.01246 | 0.004315 | 0.02499 | 0.02952 | 0.009756 | mV | extracted | met on the schematic |
 | wake-up from SLEEP to a pedestal within 1 mV of settled (wake) | at most 2 | 0.4605 | 0.4855 | 0.4605 | 0.4605 | 0.4605 | us | extracted | met on the schematic |
-| RUN power, both supplies (power_run) | at most 8 | 7.617 |  |  |  |  | mW | extracted | met on the schematic |
-| SLEEP current, both supplies (reported) (sleep_current) | no limit | 1.069 | 0.826 | 1.699 | 0.8703 | 1.34 | uA | extracted | measured on the schematic (stretch) |
-| input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 69.05 | 77.29 | 60.55 | 70.72 | 67.25 | deg | extracted | met on the schematic |
-| readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 72.62 | 78.98 | 65.92 | 75.8 | 69.13 | deg | schematic | met on the schematic |
-| beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.04624 | 0.0473 | 0.04432 | 0.04257 | 0.04941 | us | schematic | met on the schematic |
-| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 | 0.7429 | 1.176 | 0.9357 | 0.8717 | 0.8432 | mV | extracted, and the model | missed at ss (signoff sim of model at efbda4e) |
-| released model parameters against the corner's own path deck (model_released) | at most 1 | 0.00018 |  |  |  |  | mV | extracted, and the model | met (signoff sim of model_blocks at dc280a1) |
-| self-checking logic bench around the model: failures (logic_bench) | at most 0 | 0 |  |  |  |  |  | logic | met (signoff sim of logic at 023e74f) |
-| self-checking logic bench around the model: checks made (logic_checks) | at least 30 | 10078 |  |  |  |  |  | logic | met (signoff sim of logic at 023e74f) |
+| RUN power, both supplies (power_run) | at most 8 | 7.661 |  |  |  |  | mW | extracted | met on the schematic |
+| SLEEP current, both supplies (reported) (sleep_current) | no limit | 1.073 | 0.8291 | 1.705 | 0.8735 | 1.346 | uA | extracted | measured on the schematic (stretch) |
+| input buffer phase margin at unity gain, the worse of the write bus alone and with a cell (buffer_stability) | at least 60 | 68.99 | 74 | 63.31 | 69.57 | 68.56 | deg | extracted | met on the schematic |
+| readout phase margin, the worse of flip-around (a cell and 2 pF) and reset (readout_stability) | at least 60 | 74.41 | 77.12 | 70.66 | 76.32 | 72.01 | deg | schematic | met on the schematic |
+| beta-multiplier leaves the zero-current state, from supply ramp and from power-down (bias_startup) | at most 2 | 0.1782 | 0.1763 | 0.1537 | 0.1496 | 0.1789 | us | schematic | met on the schematic |
+| real-number model against the transistor channel at five input levels (model_agreement) | at most 1 | 0.9534 | 2.301 | 0.6574 | 0.9066 | 0.5922 | mV | extracted | missed on the schematic |
+| self-checking logic bench around the model: failures (logic_bench) | at most 0 | 0 |  |  |  |  |  | logic | met |
+| self-checking logic bench around the model: checks made (logic_checks) | at least 30 | 1.008e+04 |  |  |  |  |  | logic | met |
 | reset test in Icarus: outputs unknown after reset (logic_reset) | at most 0 | 0 |  |  |  |  |  | logic | met |
-| logic through the kit's stock OpenROAD flow: routing violations (flow_violations) | at most 0 | 0 |  |  |  |  |  | routed logic | met (signoff sim of flow at 023e74f) |
-| logic: worst setup or hold slack at the slow corner, 5% derate (flow_slack_slow) | at least 0 | 0.318 |  |  |  |  | ns | routed logic | met (signoff sim of flow at 023e74f) |
-| logic: worst setup or hold slack at the fast corner, 5% derate (flow_slack_fast) | at least 0 | 0.107 |  |  |  |  | ns | routed logic | met (signoff sim of flow at 023e74f) |
+| logic through the kit's stock OpenROAD flow: routing violations (flow_violations) | at most 0 | 0 |  |  |  |  |  | logic | met |
+| logic: worst setup or hold slack at the slow corner, 5% derate (flow_slack_slow) | at least 0 | 0.318 |  |  |  |  | ns | logic | met |
+| logic: worst setup or hold slack at the fast corner, 5% derate (flow_slack_fast) | at least 0 | 0.107 |  |  |  |  | ns | logic | met |
 | each read comes from the cell that the logic wrote its sample into (channel_cells) | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted | met on the schematic |
 | with the shipped wake-up count, the first samples the logic accepts are written within 2 us of run (wake_shipped) | at most 2 | 1.935 | 1.935 | 1.935 | 1.935 | 1.935 | us | extracted | met on the schematic |
 | and the pedestal is within 1 mV of settled before the first of them is written (wake_shipped_settled) | at least 0 | 1.425 | 1.4 | 1.425 | 1.425 | 1.425 | us | extracted | met on the schematic |
 | the logic's unit testbench: selects never overlap, no read outside busy, refusals as specified (ctrl_unit_failures) | at most 0 | 0 |  |  |  |  |  | logic | met |
 | the logic's unit testbench: checks made (ctrl_unit_checks) | at least 1000 | 1.685e+04 |  |  |  |  |  | logic | met |
-| phase generator: pb falls within 2 ns of the clock's rising edge (skew_delay) | at most 2 | 1.019 | 1.351 | 0.887 | 1.185 | 1.098 | ns | extracted | met on the schematic |
-| phase generator: the top switch opens 0.5 to 1.2 ns after the bottom switch (skew_skew) | at least 0.5, at most 1.2 | 0.8519 | 0.9988 | 0.7509 | 0.7862 | 0.9686 | ns | extracted | met on the schematic |
-| phase generator: switches stay open 2.5 to 3.5 ns, so every cell tracks at least 20 ns (skew_gap) | at least 2.5, at most 3.5 | 3.071 | 3.19 | 2.952 | 3.046 | 3.151 | ns | extracted | met on the schematic |
-| phase generator: reset drive and read phase never overlap, at least 1 ns apart (skew_break_before_make) | at least 1 | 2.417 | 3.695 | 1.516 | 3.238 | 1.717 | ns | extracted | met on the schematic |
-| bias: SLEEP leaves it at zero current (bias_in_sleep) | at most 1 | 0.001476 | 0.001175 | 0.001927 | 0.001193 | 0.001837 | uA | schematic | met on the schematic |
+| phase generator: pb falls within 2 ns of the clock's rising edge (skew_delay) | at most 2 | 1.016 | 1.347 | 0.8838 | 1.182 | 1.094 | ns | extracted | met on the schematic |
+| phase generator: the top switch opens 0.5 to 1.2 ns after the bottom switch (skew_skew) | at least 0.5, at most 1.2 | 0.8441 | 0.9811 | 0.7314 | 0.7516 | 0.9631 | ns | extracted | met on the schematic |
+| phase generator: switches stay open 2.5 to 3.5 ns, so every cell tracks at least 20 ns (skew_gap) | at least 2.5, at most 3.5 | 3.071 | 3.187 | 2.953 | 3.045 | 3.153 | ns | extracted | met on the schematic |
+| phase generator: reset drive and read phase never overlap, at least 1 ns apart (skew_break_before_make) | at least 1 | 2.421 | 3.702 | 1.521 | 3.244 | 1.724 | ns | extracted | met on the schematic |
+| bias: SLEEP leaves it at zero current (bias_in_sleep) | at most 1 | 0.04609 | 0.03679 | 0.05789 | 0.03675 | 0.05737 | uA | schematic | met on the schematic |
 | write top switch: R_top flat within 30 ohm over 0.6 to 1.6 V (write_switch_flatness) | at most 30 | 10.81 | 20.06 | 18.13 | 12.09 | 9.068 | ohm | extracted | met on the schematic |
 | a cell's bottom plate leaks at most 50 pA (cell_leakage) | at most 50 | 1.109 | 1.101 | 1.149 | 1.101 | 1.148 | pA | extracted | met on the schematic |
 | cell control: select level shifters within 5 ns (select_shifter_delay) | at most 5 | 0.5325 | 0.6913 | 0.481 | 0.5843 | 0.652 | ns | extracted | met on the schematic |
-| buffer in SLEEP: leakage only, at least 1 us after pd rises (buffer_sleep_current) | at most 100 | 9.791 | 9.683 | 20.12 | 10.64 | 12.01 | nA | extracted | met on the schematic |
-| buffer's write bus back within 1 mV of its level after pd falls, the plan's 0.5 us for the amplifiers (buffer_wake) | at most 0.5 | 0.3527 | 0.4915 | 0.2422 | 0.3869 | 0.313 | us | extracted | met on the schematic |
-| readout in SLEEP: leakage only, at least 1 us after pd rises (readout_sleep_current) | at most 100 | 0.4364 | 0.3535 | 4.727 | 0.5006 | 0.8083 | nA | schematic | met on the schematic |
-| readout back within 1 mV of its reset level after pd falls (readout_wake) | at most 250 | 89.43 | 111.3 | 76.95 | 87.01 | 93.56 | ns | schematic | met on the schematic |
-| a read that starts with vout at either rail gives the same sample (rail_start_read) | at most 0.5 | 0.162 | 0.298 | 0.0786 | 0.147 | 0.176 | mV | schematic | met on the schematic |
+| buffer in SLEEP: leakage only, at least 1 us after pd rises (buffer_sleep_current) | at most 100 | 9.806 | 9.666 | 20.43 | 10.64 | 12.03 | nA | extracted | met on the schematic |
+| buffer's write bus back within 1 mV of its level after pd falls, the plan's 0.5 us for the amplifiers (buffer_wake) | at most 0.5 | 0.3359 | 0.4688 | 0.2271 | 0.3682 | 0.3007 | us | extracted | met on the schematic |
+| readout in SLEEP: leakage only, at least 1 us after pd rises (readout_sleep_current) | at most 100 | 0.44 | 0.3535 | 5.046 | 0.5073 | 0.8395 | nA | schematic | met on the schematic |
+| readout back within 1 mV of its reset level after pd falls (readout_wake) | at most 250 | 90.63 | 115.3 | 78.48 | 87.61 | 115.2 | ns | schematic | met on the schematic |
+| a read that starts with vout at either rail gives the same sample (rail_start_read) | at most 0.5 | 0.228 | 0.3759 | 0.1154 | 0.2 | 0.272 | mV | schematic | met on the schematic |
+| the released model parameters (model/params) give read values within the model's agreement limit of the corner's block benches (model_released) | at most 1 | 0.0001055 |  |  |  |  | mV | extracted | met on the schematic |
 
-The two stretch rows, noise and pedestal sigma, are missed at every corner. Two rows are met
-with little margin at ff: the noise (198.7 µV of 200, with ideal bias sinks in its bench, see
-the curves) and the buffer's phase margin (60.55° of 60). RUN power is a row at typical only;
-the channel runs of the same sign-off draw 5.18 mW at ss, 11.34 mW at ff, 7.92 mW at sf and
-7.48 mW at fs, without the logic's own power (see the end of the results).
+The two stretch rows are missed: noise at every corner but ss (144.5 µV there), pedestal sigma
+at every corner (its worst seed at ss 0.257 mV of 0.25). Two rows are met with little margin at ff: the noise (198.2 µV of 200) and the buffer's
+phase margin (63.3° of 60). Two rows are missed at ss and stay open in `signoff/pending`:
+function (6.80 mV, see the aperture delay against slope below) and model_agreement (2.30 mV).
+RUN power is a row at typical only; the channel runs of the same run draw 5.32 mW at ss,
+11.23 mW at ff, 7.99 mW at sf and 7.52 mW at fs, without the logic's own power (see the end of
+the results).
 
-The drawn array is also judged alone (`signoff/sca_array.toml`), in the same sign-off, with kit
-DRC clean and LVS matched:
+The drawn array is also judged alone (`signoff/sca_array.toml`), in the same run, with kit DRC
+clean and LVS matched:
 
 | row | limit | tt | ss | ff | sf | fs | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -246,60 +246,80 @@ clk must be stopped outside the macro to bring the logic to leakage in SLEEP. Bo
 
 ## Cost of the benches
 
-ngspice's analysis time, the unit of CI's time, summed from the run logs. The transistor rows
-come from the CI sign-off of 2515242 (550 CPU minutes in all, 4,282 s of wall time on 8 cores),
-the model's from `signoff sim signoff/turnstile.toml model` at commit efbda4e, with five decks
-side by side.
+ngspice's analysis time, the unit of CI's time, summed from the run logs of the `.ci/run` on a
+clean clone of 01b5882 (491 CPU minutes in all, 3,926 s of wall time on 8 cores).
 
 | bench | runs | CPU minutes | what one run simulates |
 |---|---|---|---|
-| pedestal | 15 | 270 | the channel, 3.06 µs, seven triggers at 1.1 V (three mismatch seeds a corner) |
-| channel | 5 | 119 | the channel, eight triggers: ramps, a nine-level staircase, three pulses |
-| droop | 5 | 73 | the channel, cells held at 85 °C |
-| wake | 5 | 62 | the channel, 1.1 µs of SLEEP, then run |
-| model | 5 | 163 | the channel at three levels and a ramp (2.09 µs, 72 min in all) and at five levels (2.41 µs, 90 min in all), and the noise bench |
-| model_blocks | 1 | 15.6 | the first of those decks at tt (signoff sim at f7e6d9b) |
-| phase generator, every block bench | | under 26 | |
+| pedestal | 15 | 153.6 | the analog part, 16 cells under their own controls, on the logic's replayed outputs, 2.09 µs, six triggers at 1.1 V (three mismatch seeds a corner) |
+| model | 15 | 114.5 | the channel with its logic at the five comparison levels (2.37 µs), the few-cell deck of the parameters (2.02 µs) and the noise bench |
+| channel | 5 | 89.0 | the channel with its logic, 3.07 µs: three staircase triggers and four shaper pulses |
+| wake | 5 | 70.1 | the channel with its logic, 1.1 µs of SLEEP, then run, 3.02 µs in all |
+| droop | 5 | 30.5 | three cells under their own controls, 3.19 µs, held at 85 °C |
+| skew_timing | 5 | 9.0 | the phase generator with three cell controls, the others' gates lumped |
+| model_blocks | 4 | 7.9 | the few-cell and noise decks at tt, and under its planted fault |
+| every other block bench | 70 | 16.7 | |
 
 The logic's bench takes a few seconds of Icarus, and its flow about 7 CPU minutes of OpenROAD.
 
 ## Curves
 
-The transfer at the nine staircase levels, at each corner, from the channel runs of the CI
-sign-off of 2515242. The top panel shows the read value less the written level, that is the
-channel's pedestal and gain error; the written level is the shaper's output at the sampling
-instant that the trigger and latency predict. The bottom panel shows the INL to the endpoint
-line, at most 0.61 mV (fs).
+The transfer at the nine staircase levels, at each corner, from the channel runs of the
+`.ci/run` on a clean clone of 01b5882. The top panel shows the read value less the written
+level, that is the channel's pedestal and gain error; the written level is the shaper's output at
+the sampling instant that the trigger and latency predict. The bottom panel shows the INL to the
+endpoint line, at most 1.03 mV (ss).
 
 ![read value less written level, and INL](../docs/transfer_inl.png)
 
 Each cell's pedestal, read less the DC input of 1.1 V, for 16 cells, three mismatch seeds and
-five corners, from the pedestal runs of the same sign-off. On the left as read, on the right
-less its own run's mean. The mismatch draw moves the whole channel by −3.3 to +5.0 mV over these
-15 runs, a seed giving much the same offset at every corner, while the cells spread about their
-run's mean with a sigma of 0.21 to 0.34 mV. A per-cell correction indexed by rd_addr can remove
-the cells' part; the common part is an offset of the channel.
+five corners, from the pedestal runs of the same run. On the left as read, on the right less its
+own run's mean. The mismatch draw moves the whole channel by −3.1 to +5.2 mV over these 15 runs,
+a seed giving much the same offset at every corner, while the cells spread about their run's
+mean with a sigma of 0.22 to 0.37 mV. A per-cell correction indexed by rd_addr can remove the
+cells' part; the common part is an offset of the channel.
 
 ![cell pedestals](../docs/pedestal_cells.png)
 
 The input-referred noise density at tt in the track (write) configuration, less the shaper's
-1 kΩ, and in the read configuration, from `.noise` between 1 kHz and 10 GHz. The curves come
-from `signoff sim signoff/turnstile.toml noise --corner tt` at commit 58d62b0, whose noise bench
-writes its spectra; its figures equal those of the CI sign-off at tt (track 121.9 µV, read
-116.5 µV, total 174.8 µV). The reset kT/C frozen on rinv (45.9 µV at tt) is added to the total
-and is not in the curves, and the shaper's 1 kΩ (dashed) is the source's, not the channel's.
-ngspice has no periodic noise analysis, so the figure of this clocked circuit is an estimate.
-In this bench ideal 10 µA sinks bias the amplifiers in place of sca_bias. With sca_bias
-in their place the ff figure is 208.7 µV, above the 200 µV of the specification; a fix is in
-the design review (R14) and the item is open in `signoff/pending`.
+1 kΩ, and in the read configuration, from `.noise` between 1 kHz and 10 GHz, with sca_bias
+biasing the amplifiers, from the noise run at tt of the same `.ci/run` (track 121.9 µV, read
+108.8 µV, total 169.7 µV). The reset kT/C frozen on rinv is added to the total and is not in the
+curves, and the shaper's 1 kΩ (dashed) is the source's, not the channel's. ngspice has no
+periodic noise analysis, so the figure of this clocked circuit is an estimate.
 
 ![input-referred noise density](../docs/noise_spectrum.png)
 
-The channel at typical, in the same sign-off: the shaper's output and every sample read back at
-the instant its trigger and the latency predict, and each read's error after the fitted aperture
-delay and pedestal.
+The channel at typical, in the same run: the shaper's output and every sample read back at the
+instant its trigger and the latency predict, and each read's error after the aperture delay
+fitted on the three circled leading-edge reads and the pedestal.
 
 ![channel at typical](../docs/channel_tt.png)
+
+### Aperture delay against slope
+
+The aperture delay t_ap (a cell keeps vin at the rising edge less t_ap) depends on the input's
+slope: the input buffer's tail node follows vin, and its tail source's gate-drain capacitance
+moves the tail current during a fast edge, so rising edges are sampled later and falling edges
+earlier than slow ones (docs/failures.md). The curve is from the aperture bench
+(`signoff/records/records.toml`, cells 0 to 2 under their own controls, ramps of 10 to 100 mV/ns
+up and down through 1.1 V and the 1.0 V pulse's leading edge 2, 6 and 11 ns in), `make aperture`
+at the five corners on the tree of e0389a9:
+
+| corner | up 10 | up 30 | up 60 | up 100 | down 10 | down 100 | pulse edge ~106 mV/ns | channel fit (34 to 98 mV/ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.31 | 0.32 | 0.39 | 0.43 | 0.16 | 0.12 | 0.39 | 0.39 |
+| ss | 0.10 | 0.22 | 0.33 | 0.43 | 0.06 | −0.05 | 0.26 | 0.28 |
+| ff | 0.24 | 0.24 | 0.27 | 0.28 | 0.10 | 0.09 | 0.33 | 0.30 |
+| sf | −0.04 | −0.02 | 0.06 | 0.11 | −0.19 | −0.24 | 0.06 | 0.04 |
+| fs | 0.42 | 0.43 | 0.48 | 0.51 | 0.27 | 0.24 | 0.50 | 0.51 |
+
+All in ns; the last column is the channel bench's own fit in the `.ci/run` of 01b5882. At ss a
+rising edge at 100 mV/ns is sampled 0.33 ns later than one at 10 mV/ns, and falling edges 0.48 ns
+earlier than rising ones at that slope: one aperture delay cannot serve every edge there, which
+is why the function row misses at ss.
+
+![aperture delay against slope](../docs/aperture_slope.png)
 
 The storage array is drawn in Magic by `layout/sca_array.tcl`: eighteen identical 28 × 74 µm
 tiles, a dummy at each end, 37,145 µm² in all. The picture shows the left dummy and cells 0 to 2,
