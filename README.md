@@ -107,9 +107,11 @@ pedestal. The plot is made by `measure/plot_channel.py`.
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, xschem, Magic, Verilator,
 Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, GNU make,
-Python 3 with NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off tool
-(`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; today's
-runs end `SIGNOFF OPEN`, with every open item in `signoff/pending`.
+Python 3 with its venv module, and `signoff`, the project's sign-off tool (`signoff help`). Only
+a run whose last line is `SIGNOFF PASS` is signed off; today's runs end `SIGNOFF OPEN`, with
+every open item in `signoff/pending`. Both commands below first make the project's Python
+environment, `.venv`, from `requirements.txt` (NumPy, Matplotlib, pytest), so on a fresh
+machine they are the whole set-up.
 
 The main job, the whole channel at the typical corner with its plot (`build/channel_tt.png`):
 
