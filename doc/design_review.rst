@@ -296,9 +296,9 @@ is none), the test or run that covers it, and its status in this tree. "Logic un
        control, the largest lever, is not in this tree (docs/failures.md).
      - .ci/run's CPU and wall lines.
      - Partly met: the .ci/run on a clean clone of 01b5882 took 3,926 s on 8 cores (within
-       4,500, not the aim of 3,600) and 491 CPU minutes of ngspice (against 400; CI's own run of
-       a3f450f took 6,975 s for 709 on a slower machine). The README's CPU section gives every
-       bench.
+       4,500, not the aim of 3,600) and 491 CPU minutes of ngspice (against 400), a second on
+       4549bbe 4,410 s and 544 CPU minutes with the same figures; CI's own run of a3f450f took
+       6,975 s for 709 on a slower machine. The README's CPU section gives every bench.
    * - H1
      - A shaper pulse's leading edge (30 to 61 mV/ns) read 8 to 18 mV low with the channel
        bench's aperture fit (0.084 ns, from 2 and 4 mV/ns ramps); the channel bench read no

@@ -149,8 +149,10 @@ the `.ci/run` behind the results above (clean clone of 01b5882, 8 cores) the who
 | the other seven benches | 35 | 3.9 |
 | all | 104 | 491.3 |
 
-So the wall time is within 4,500 s on this machine but not at the aim, and the CPU minutes miss
-400. The same machine can be slower: CI's own run of a3f450f took 6,975 s for 709 CPU minutes,
+A second `.ci/run` on a clean clone of 4549bbe (the same decks; every figure the same) took
+4,410 s and 543.6 CPU minutes: identical work varies by about 10 % with the machine. So the wall
+time is within 4,500 s on this machine, barely in the second run, but not at the aim, and the
+CPU minutes miss 400. The same machine can be slower: CI's own run of a3f450f took 6,975 s for 709 CPU minutes,
 where its channel runs took 33 CPU minutes each against 18 in this run. The `times` line of
 .ci/run ("all processes", 470.2 CPU minutes in this run) reads less than the ngspice sum, so it
 misses some of signoff's grandchildren; the per-bench sum is the figure to use.
