@@ -2,7 +2,8 @@
 * The corner's models and the cells come from measure/model.py, which runs this deck, and the
 * stimulus from measure/stimulus.py (model_cells): a 10 mV/ns ramp in each of cells 0 to 2, then
 * four DC levels between the comparison's in each, one sample every four edges, each read in the
-* first slot the logic could give it; cell 0's plates for the droop of its first hold.
+* first slot the logic could give it, and a last sample in cell 0 held 8 cycles longer with
+* nothing moving, whose plates give the droop.
 .param vdd=3.3 vddl=1.2
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/sca_array.spice

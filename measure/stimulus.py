@@ -604,6 +604,19 @@ RAMP_TAIL = 4.0            # ns of ramp after the edge: past the top switch's op
 PULSE_AMPLITUDE = 1.0      # V, on the baseline BASE
 
 
+def ramp_through_mid(vin, t_n, slope, lead):
+    """vin from the mid level to the ramp's start before the cell joins the bus, then a ramp of
+    `slope` V/ns from `lead` ns before the sampling edge t_n through the mid level at t_n to
+    RAMP_TAIL ns after it, held, and back to the mid level while no cell is written."""
+    start, end = MID - slope * lead, MID + slope * RAMP_TAIL
+    vin.to(t_n - 60.0, MID)
+    vin.to(t_n - 50.0, start)                    # before the cell joins the bus
+    vin.to(t_n - lead, start)
+    vin.to(t_n + RAMP_TAIL, end)
+    vin.to(t_n + 10.0, end)
+    vin.to(t_n + 30.0, MID)
+
+
 def aperture():
     """One sample every four edges, cells 0, 1 and 2 in turn, each read in the first slot the
     logic could give it (a trigger four edges after it: the slot starts at edge n + 5) and written
@@ -628,13 +641,7 @@ def aperture():
         entry = {"kind": kind}
         if kind == "ramp":
             lead = min(RAMP_LEAD, RAMP_REACH / abs(value))
-            start, end = MID - value * lead, MID + value * RAMP_TAIL
-            vin.to(t_n - 60.0, MID)
-            vin.to(t_n - 50.0, start)                    # before the cell joins the bus
-            vin.to(t_n - lead, start)
-            vin.to(t_n + RAMP_TAIL, end)
-            vin.to(t_n + 10.0, end)
-            vin.to(t_n + 30.0, MID)
+            ramp_through_mid(vin, t_n, value, lead)
             entry.update(slope_v_ns=value, lead_ns=lead)
         elif kind == "pulse":
             vin.to(t_n - 60.0, MID)
@@ -772,13 +779,7 @@ def model_cells():
         schedule.read(cell, slot, edge)
         t_n = rise(edge)
         if level == "ramp":
-            start = MID - PARAM_RAMP * PARAM_RAMP_LEAD
-            vin.to(t_n - 60.0, MID)
-            vin.to(t_n - 50.0, start)
-            vin.to(t_n - PARAM_RAMP_LEAD, start)
-            vin.to(t_n + RAMP_TAIL, MID + PARAM_RAMP * RAMP_TAIL)
-            vin.to(t_n + 10.0, vin.level)
-            vin.to(t_n + 30.0, MID)
+            ramp_through_mid(vin, t_n, PARAM_RAMP, PARAM_RAMP_LEAD)
         else:
             vin.step(rise(edge - 2) + 4.0, level)
             vin.step(t_n + 4.0, MID)
