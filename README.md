@@ -36,7 +36,10 @@ function misses at ss (6.80 mV against 5): the channel deck now reads leading ed
 98 mV/ns, on which the buffer's tail current moves with the slope (docs/failures.md);
 model_agreement misses at ss (2.30 mV), where a trigger's three reads at 1.6 V spread by 3.2 mV
 in the channel and the model has one pedestal and gain. The INL at ss (1.03 mV, met) rose from
-0.42 mV in the first landing's deck; its cause has not been looked for.
+0.42 mV in the first landing's deck; it depends on the order of the reads, because at ss a read
+depends on the level of the read before it. RUN power (7.66 mW at tt) leaves out the logic; with
+the flow's estimate for it (0.87 to 1.33 mW) the macro is above 8 mW, and the row stays open
+(power_run_logic).
 
 | row | limit | tt | ss | ff | sf | fs | unit | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|

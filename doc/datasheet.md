@@ -5,7 +5,8 @@ SG13G2 for a silicon-strip calorimeter readout. It writes the shaper's output in
 cells in turn, one cell a clock cycle. A level-1 trigger holds three samples (before, at and
 after the pulse peak, a pin-set latency back), and a flip-around amplifier reads each of them to
 vout for the ADC. Sampling is bottom-plate, so the charge a cell keeps does not depend on the
-signal. The logic runs at 1.2 V and the analog at 3.3 V. In SLEEP only leakage is drawn.
+signal. The logic runs at 1.2 V and the analog at 3.3 V. In SLEEP the analog draws only
+leakage, and so does the logic once clk is stopped outside the macro.
 
 ## Operating conditions
 
@@ -69,9 +70,11 @@ A trigger taken at rising edge T holds the cells of s(T−L−1), s(T−L) and s
 read from lat at that edge. The latency sets how far back the peak sample lies, so L is chosen
 to match the shaper's peaking time and the trigger's own latency. With rd_en high the three
 samples are read in three four-cycle slots, and the ADC samples them at rising edges T+4, T+8
-and T+12 (100, 200 and 300 ns after the trigger). busy rises at T and falls at T+12½; the next
-trigger can be taken from edge T+13. While rd_en is low the held cells wait; a slot that has
-begun always runs to its end.
+and T+12 (100, 200 and 300 ns after the trigger). busy rises at T and falls at T+12½. With a
+latency of 10 or less the next trigger can be taken from edge T+13; with 11 or 12 a trigger at
+T+13 is refused, because its oldest sample has been overwritten or its cell selected for a
+newer one. While rd_en is low the held cells wait; a slot that has begun always runs to its
+end.
 
 A trigger is refused, and trig_lost goes high for the following cycle, in these cases:
 
@@ -79,9 +82,9 @@ A trigger is refused, and trig_lost goes high for the following cycle, in these 
 - another trigger is held or being read (busy is high);
 - one of its three samples was written before ready rose;
 - one of its three samples has been overwritten, or its cell already selected for a newer
-  sample. While three cells are held the pointer cycles through the other thirteen, so a
-  trigger with a latency of 11 or 12 that comes right after a readout which rd_en held back for
-  20 cycles or more can find its oldest sample gone.
+  sample. While three cells are held the pointer cycles through the other thirteen, so with a
+  latency of 11 or 12 a trigger that closely follows the previous one (at T+13, for example)
+  finds its oldest sample gone.
 
 ### Read slot
 
@@ -103,6 +106,10 @@ still across the sampling edge.
 | 4 | rise | rd_valid falls and the ADC samples vout; the next slot starts | the sample |
 | 4½ | fall | the cell is released and the readout resets | returns to vrefr |
 
+At ss one cycle of reset does not bring vout all the way back to vrefr after a read near either
+end of the span. What is left is held on rinv and reaches the next read scaled by C_rinv/C, so a
+read depends on the level of the read before it.
+
 Because vout reproduces the written voltage from the two references, a difference between vref
 and vrefr appears at vout one for one; both pins must come from the same source.
 
@@ -112,6 +119,7 @@ rst_n low puts the channel in SLEEP at once, and run low does so at the next ris
 SLEEP the bias, the buffer and the readout are powered down, the phase generator stops the
 clock inside the macro, every select is low, held triggers and reads are dropped, and ready is
 low. The supplies then draw only leakage: 0.83 to 1.70 µA for both together over the corners.
+These figures leave out the logic, which keeps its clock while clk runs.
 
 When run rises, the logic takes it at the next rising edge, and ready rises at the 74th rising
 edge that sees run high (N_READY = 74). That is 1.825 µs after the first of those edges, and at
